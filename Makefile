@@ -10,8 +10,10 @@ BENCHES    := enc walk tail linearity oneshot power startup stability trim chain
 RTL        := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 VVP        := $(BUILD)/rtl/trim_sar.vvp
 LOGIC_TB   := $(BUILD)/tests/trim_sar_tb.vvp $(BUILD)/tests/trim_sar_reset_tb.vvp
+GDS        := $(BUILD)/gds/disc.gds $(BUILD)/gds/trimdac.gds
+KLAYOUT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build logic-bench typical signoff pending check test clean
+.PHONY: all build layout logic-bench typical signoff pending check test clean
 
 all: typical
 
@@ -27,6 +29,15 @@ $(VVP): $(RTL)
 $(BUILD)/tests/%.vvp: tests/logic/%.sv rtl/trim_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s $* $^
+
+# ============================================================================
+# Drawn blocks
+# ============================================================================
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) layout/$*.py $@
 
 # ============================================================================
 # Trim controller's own benches in Icarus

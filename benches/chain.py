@@ -30,12 +30,15 @@ def main():
         for index, charge in enumerate(HITS_FC)
     ]
     body = "\n".join([
-        f".param noise_rms={noise:g} vth={vth:g} vth_at={first_hit - 0.5e-6:g}",
+        trimrun.operating_point(folder, header),
+        f".param vth={vth:g} vth_at={first_hit - 0.5e-6:g} {trimrun.idle_params()} "
+        f"{trimrun.noise_params(noise, white_at=trimrun.search_end())}",
         "Vsup   vdd   0  {vdd}",
         trimrun.logic_pins(),
         *hits,
+        ".save v(out) v(search) v(vdd)",
         ".control",
-        f"tran 2n {stop:g}TRAN_LIMIT",
+        f"tran 10n {stop:g}TRAN_LIMIT",
         "wrdata chain.txt v(out) v(search) v(vdd)",
         ".endc",
     ])

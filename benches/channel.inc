@@ -12,19 +12,30 @@ Rbias    vdd      ibias    100meg
 Xtube    in       tube     0         tube
 
 * Threshold below the baseline by vth, from a 100 ohm source. A run that
-* searches first holds it at zero until vth_at, as the search needs.
+* searches first holds it at vth_idle until idle_end, so that the operating
+* point has DOUT low outside the hysteresis window, then at zero until
+* vth_at, as the search needs.
+.param vth_idle=0 idle_end=0
 .if (vth_at > 0)
-Vth      vbl      thr_src  pwl(0 0 {vth_at} 0 {vth_at + 10n} {vth})
+Vth      vbl      thr_src  pwl(0 {vth_idle} {idle_end} {vth_idle} {idle_end + 10n} 0
++                          {vth_at} 0 {vth_at + 10n} {vth})
 .else
 Vth      vbl      thr_src  {vth}
 .endif
 Rth      thr_n    thr      100
 
-* Seeded Gaussian steps of 5 ns stand in for the channel's noise, which
-* devices do not make in a transient. Kept out of quiet runs because every
-* step is a breakpoint.
+* Seeded Gaussian steps stand in for the channel's noise, which devices do
+* not make in a transient. A run with the controller steps once a clock
+* period from vote_at, on the sampling edge, until white_at, and every 5 ns
+* after it. Kept out of quiet runs because every step is a breakpoint.
+* ngspice reads the lines of both branches, so the noise parameters get
+* defaults here, and a deck's own .param after this file overrides them.
+.param vote_period=50n vote_at=0 white_at=0
 .if (noise_rms > 0)
-Vnoise   thr_src  thr_n    dc 0 trrandom(2 5n 0 {noise_rms} 0)
+Vvote    nvote    0        dc 0 trrandom(2 {vote_period} {vote_at} {noise_rms} 0)
+Vwhite   nwhite   0        dc 0 trrandom(2 5n {white_at} {noise_rms} 0)
+Vgate    ngate    0        pwl(0 1 {white_at} 1 {white_at + 0.1n} 0)
+Bnoise   thr_src  thr_n    v = v(nvote) * v(ngate) + v(nwhite)
 .else
 Vnoise   thr_src  thr_n    dc 0
 .endif

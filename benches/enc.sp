@@ -14,7 +14,7 @@ Inoise   tube  0     dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .control
-tran 0.1n 450n
+tran 0.1n 450n 0 0.5n
 wrdata gain.txt v(xch.so) v(vbl)
 noise v(xch.so,vbl) inoise dec 40 1k 10G
 setplot noise1

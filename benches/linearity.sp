@@ -13,11 +13,11 @@ Xhit     tube  0     hit q={charge} td=50n
 
 .options method=gear reltol=1e-4
 .control
-tran 0.1n 300n
+tran 0.1n 300n 0 0.5n
 wrdata small.txt v(xch.so) v(vbl)
 alterparam charge = 100f
 reset
-tran 0.1n 300n
+tran 0.1n 300n 0 0.5n
 wrdata large.txt v(xch.so) v(vbl)
 .endc
 .end

@@ -19,7 +19,7 @@ Xone     din    out  vbn  vbp  vdd  0  oneshot
 Cload    out    0       2p
 
 .control
-tran 0.2n 8u
+tran 0.2n 8u 0 1n
 wrdata oneshot.txt v(out) v(din)
 .endc
 .end

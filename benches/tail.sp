@@ -13,7 +13,7 @@ Xhit     tube  0     hit q=100f td=50n
 
 .options method=gear reltol=1e-4
 .control
-tran 0.1n 450n
+tran 0.1n 450n 0 0.5n
 wrdata tail.txt v(xch.so) v(vbl)
 .endc
 .end

@@ -12,6 +12,9 @@ import spicerun  # noqa: E402
 import trimrun  # noqa: E402
 
 MID_CODE = 32
+END_CODES = (0, 63)
+RANGE_SPAN = 0.08
+RANGE_STEP = 5e-4
 
 # Production trim runs at room temperature and nominal supply
 TRIM_VDD = 1.2
@@ -21,13 +24,16 @@ TRIM_TEMP = 27
 SAMPLE_EXTREMES = ((1.08, 70), (1.32, -10))
 
 
-def held_offsets(folder, header_at, code):
-    """Offsets of a held code at other supplies and temperatures, in fC."""
+def held_offsets(folder, points, code):
+    """Offsets of a held code at other supplies and temperatures, in fC.
+
+    Each point is (header, gain), and a gain of None is measured here.
+    """
     offsets = []
-    for index, (vdd, temp) in enumerate(header_at):
-        header = spicerun.corner_header(vdd=vdd, temp=temp)
-        gain = trimrun.gain_and_noise(folder, header, name=f"held{index}_gain", noise=False)
-        fire, _ = trimrun.trip_points(folder, header, code, 0, f"held{index}")
+    for index, (header, gain) in enumerate(points):
+        if gain is None:
+            gain = trimrun.gain_and_noise(folder, header, name=f"held{index}_gain", noise=False)
+        fire = trimrun.trip_points(folder, header, code, 0, f"held{index}", release=False)
         offsets.append(abs(fire) / gain)
     return offsets
 
@@ -43,25 +49,34 @@ def main():
     to_fc = 1.0 / gain
 
     # before trim: mid code, hysteresis off
-    fire, _ = trimrun.trip_points(folder, header, MID_CODE, 0, "pre")
+    fire = trimrun.trip_points(folder, header, MID_CODE, 0, "pre", release=False)
 
     code = trimrun.search(folder, header, noise_pair)
 
     # after trim: the found code, hysteresis off, then on
-    fire_off, _ = trimrun.trip_points(folder, header, code, 0, "post")
+    fire_off = trimrun.trip_points(folder, header, code, 0, "post", release=False)
     fire_on, release_on = trimrun.trip_points(folder, header, code, 1, "hyst")
     offset = abs(fire_off) * to_fc
 
     # code found at room temperature, held at the corner or the range's ends
     at_room = (vdd, temp) == (TRIM_VDD, TRIM_TEMP)
     if sample:
-        held = max(held_offsets(folder, SAMPLE_EXTREMES, code) + [offset])
+        extremes = [(spicerun.corner_header(vdd=end_vdd, temp=end_temp), None)
+                    for end_vdd, end_temp in SAMPLE_EXTREMES]
+        held = max(held_offsets(folder, extremes, code) + [offset])
     elif at_room:
         held = offset
     else:
         room = spicerun.corner_header(vdd=TRIM_VDD, temp=TRIM_TEMP)
         room_code = trimrun.search(folder, room, noise_pair, name="room_search")
-        held = max(held_offsets(folder, [(vdd, temp)], room_code))
+        held = max(held_offsets(folder, [(header, gain)], room_code))
+
+    # trim range at the corner, from the two end codes
+    if not sample:
+        ends = [trimrun.trip_points(folder, header, end, 0, f"end{end}", release=False,
+                                   span=RANGE_SPAN, step=RANGE_STEP)
+                for end in END_CODES]
+        span_fc = abs(ends[1] - ends[0]) * to_fc
 
     figures = {
         "gain_mv_fc": gain * 1e3,
@@ -74,6 +89,9 @@ def main():
         "hyst_mid_fc": 0.5 * (fire_on + release_on) * to_fc,
         "hyst_width_fc": abs(release_on - fire_on) * to_fc,
     }
+    if not sample:
+        figures["range_fc"] = span_fc
+        figures["lsb_fc"] = span_fc / (END_CODES[1] - END_CODES[0])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # trimrun.py  gain, noise, trip points and the trim search
 # ----------------------------------------------------------------------------
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -11,18 +12,48 @@ import spicerun
 ROOT = spicerun.ROOT
 HIT_START = 50e-9
 Q_GAIN = 10e-15
-SWEEP = 0.025
-SWEEP_STEP = 2.5e-5
 
-# Search timing at 10 MHz
-CLOCK_PERIOD = 100e-9
+# Trip points: one sweep from the quiet side over the span. A coarse sweep
+# followed by a fine one started at the crossing needed a fresh operating
+# point there, which at some codes and thresholds fell back to a transient
+# one and failed.
+TRIP_SPAN = 0.04
+TRIP_STEP = 1e-4
+
+# Search timing at 20 MHz
+CLOCK_PERIOD = 50e-9
 RESET_END = 0.5e-6
 START_AT = 1.0e-6
 SEARCH_CYCLES = 6 * (4 + 16) + 10
 
-# d_cosim cannot take Icarus back in time, so a step that ngspice rejects just
-# after a clock edge stops the run. Another step limit moves the time grid.
-COSIM_MAX_STEPS = (None, 1.7e-9, 1.3e-9)
+# The decks with the controller run first at a reltol of 1e-3, which took
+# half the time of the configuration's 1e-4, and their code is checked by the
+# trip points that follow, which run at 1e-4. A run that stops on a step too
+# small runs again at 1e-4. d_cosim cannot take Icarus back in time, so a
+# step that ngspice rejects just after a clock edge stops the run, and such
+# a run is repeated with smaller step limits, which move the time grid.
+COSIM_ATTEMPTS = (
+    (".options reltol=1e-3", None),
+    ("", None),
+    ("", 1.7e-9),
+    ("", 1.3e-9),
+)
+RETRIED = ("time reversal", "timestep too small")
+
+SEARCH_NODES = ["search", "dout", "vdd", "half"] + [f"trim{bit}" for bit in range(5, -1, -1)]
+
+# Before a search the threshold sits this far below the baseline, where
+# DOUT is low and the latch has one state, until IDLE_END
+QUIET_VTH = 50e-3
+IDLE_END = 0.5e-6
+
+# Operating point: option sets tried in turn on a deck with static pins
+OP_OPTIONS = ("", ".options gminsteps=1")
+# Analog nodes only: the pins and the gates they drive differ from deck to deck
+NODESET_NODES = re.compile(r"xch\..*|in|tube|vbl|thr|thr_src|thr_n|ibias|dout|out")
+PIN_NODES = re.compile(r"xch\.(xtrimdac\.(trimb[0-5]|searchb)|xdisc\.(hystb|hs))")
+_nodesets = {}
+
 
 
 def static_pins(code, hyst, search=0):
@@ -30,6 +61,23 @@ def static_pins(code, hyst, search=0):
         f".param code={code} hyst={hyst} search={search}",
         f".include {ROOT / 'benches' / 'static_pins.inc'}",
     ])
+
+
+def noise_params(rms, white_at=1.0):
+    """Parameters of the channel's noise source for a run with the controller.
+
+    Inside the search window the noise steps once a clock period, on the
+    sampling edge, so each of the controller's samples sees its own draw
+    while it settles for a whole period. From white_at on it steps every
+    5 ns, close to the channel's own spectrum.
+    """
+    return (f"noise_rms={rms:g} vote_period={CLOCK_PERIOD:g} "
+            f"vote_at={CLOCK_PERIOD / 2:g} white_at={white_at:g}")
+
+
+def idle_params():
+    """Threshold parameters that hold DOUT low until IDLE_END."""
+    return f"vth_idle={QUIET_VTH:g} idle_end={IDLE_END:g}"
 
 
 def logic_pins():
@@ -40,9 +88,9 @@ def logic_pins():
 def logic_stimulus(start_at=START_AT):
     """d_source lines for START, RST_N and CLK.
 
-    Every edge falls on a step of the bench's 5 ns noise source, so the step
-    that ngspice takes onto a clock edge holds no noise step's transient and
-    is seldom rejected after d_cosim has passed the edge to Icarus.
+    Every edge falls on a step of the bench's noise source, so the step that
+    ngspice takes onto a clock edge holds no noise step's transient and is
+    seldom rejected after d_cosim has passed the edge to Icarus.
     """
     def picoseconds(time):
         return round(time * 1e12)
@@ -70,6 +118,63 @@ def search_end(start_at=START_AT):
     return start_at + SEARCH_CYCLES * CLOCK_PERIOD
 
 
+def operating_point(folder, header):
+    """An .include line that starts every node of the channel at its operating point.
+
+    The spice3 gmin stepping fails on the DAC's stacked 45 nA units and on the
+    one-shot's stacked gate nodes, which only leakage sets, and on some
+    mismatch samples dynamic gmin and source stepping fail too. A deck with
+    the controller then falls back to a transient operating point, after
+    which the controller never starts. Each supply and temperature of a run
+    is therefore solved once on a deck with the controller's reset state on
+    static pins (mid-scale, hysteresis on) and DOUT low, trying the option
+    sets in turn, and the decks with the controller, which start in that
+    state, and the gain decks, whose pins are the same, begin from that point
+    and reach it in a few direct iterations. Decks with other pins do not: a
+    start from another code or hysteresis state fell back to a transient
+    operating point.
+    """
+    if header in _nodesets:
+        return _nodesets[header]
+    name = f"op{len(_nodesets)}"
+    body_lines = [
+        f".param noise_rms=0 vth={QUIET_VTH:g} vth_at=0",
+        static_pins(32, 1),
+        "Vsup   vdd   0  {vdd}",
+        ".control",
+        "op",
+        f"print all > {name}.txt",
+        ".endc",
+    ]
+    failures = []
+    for options in OP_OPTIONS:
+        body = "\n".join(([options] if options else []) + body_lines)
+        try:
+            log = spicerun.run(folder, name, spicerun.deck("operating point", body, header))
+        except spicerun.SpiceError as error:
+            failures.append(str(error))
+            continue
+        if "transient op started" in log.lower():
+            failures.append(f"{name}: transient operating point with '{options or 'the configured options'}'")
+            continue
+        break
+    else:
+        raise spicerun.SpiceError("no operating point: " + "; ".join(failures))
+
+    lines = []
+    for number, line in enumerate((Path(folder) / f"{name}.txt").read_text().splitlines(), 1):
+        node, equals, value = line.partition(" = ")
+        if not equals:
+            raise measure.MeasureError(f"{name}.txt:{number}: no value in '{line.strip()}'")
+        if NODESET_NODES.fullmatch(node.strip()) and not PIN_NODES.fullmatch(node.strip()):
+            lines.append(f".nodeset v({node.strip()})={float(value):.9g}")
+    if not lines:
+        raise measure.MeasureError(f"{name}.txt holds no node of the channel")
+    (Path(folder) / f"{name}.inc").write_text("\n".join(lines) + "\n")
+    _nodesets[header] = f".include {name}.inc"
+    return _nodesets[header]
+
+
 def gain_and_noise(folder, header, name="gain", noise=True):
     """Charge gain at SO (V/fC) from a 10 fC hit, and the integrated noise (V rms).
 
@@ -85,13 +190,14 @@ def gain_and_noise(folder, header, name="gain", noise=True):
         f"wrdata {name}_noise_pair.txt onoise_spectrum",
     ] if noise else []
     body = "\n".join([
+        operating_point(folder, header),
         ".param noise_rms=0 vth=5m vth_at=0",
         static_pins(32, 1),
         "Vsup   vdd   0  {vdd}",
         f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
         "Inoise tube  0  dc 0 ac 1",
         ".control",
-        "tran 0.1n 450n",
+        "tran 0.1n 450n 0 0.5n",
         f"wrdata {name}.txt v(xch.so) v(vbl)",
         *analyses,
         ".endc",
@@ -108,29 +214,40 @@ def gain_and_noise(folder, header, name="gain", noise=True):
     return gain, rms[0], rms[1]
 
 
-def trip_points(folder, header, code, hyst, name):
+def trip_points(folder, header, code, hyst, name, release=True, span=TRIP_SPAN, step=TRIP_STEP):
     """Vth at which DOUT fires from quiet, and where it releases, in V.
 
     DOUT fires when SO falls below VBL - vth, so the firing trip is the vth
     reached sweeping down from the quiet side, and the release the one
-    reached sweeping back up.
+    reached sweeping back up. Without release, only the firing trip is run
+    and returned.
     """
+    lines = [
+        f"dc vth {span:g} {-span:g} {-step:g}",
+        "meas dc fire find v-sweep when v(dout)=v(half) cross=1",
+        f"echo \"fire = $&fire\" >> {name}.txt",
+    ]
+    if release:
+        lines += [
+            f"dc vth {-span:g} {span:g} {step:g}",
+            "meas dc release find v-sweep when v(dout)=v(half) cross=1",
+            f"echo \"release = $&release\" >> {name}.txt",
+        ]
     body = "\n".join([
         ".param noise_rms=0 vth=0 vth_at=0",
         static_pins(code, hyst),
         "Vsup   vdd   0  {vdd}",
         "Vhalf  half  0  {vdd/2}",
+        ".save v(dout) v(half)",
         ".control",
-        f"dc vth {SWEEP} {-SWEEP} {-SWEEP_STEP}",
-        "meas dc fire find v-sweep when v(dout)=v(half) cross=1",
-        f"echo \"fire = $&fire\" > {name}.txt",
-        f"dc vth {-SWEEP} {SWEEP} {SWEEP_STEP}",
-        "meas dc release find v-sweep when v(dout)=v(half) cross=1",
-        f"echo \"release = $&release\" >> {name}.txt",
+        f"echo \"code = {code}\" > {name}.txt",
+        *lines,
         ".endc",
     ])
     spicerun.run(folder, name, spicerun.deck(f"trip points at code {code}", body, header))
     figures = measure.read_figures(Path(folder) / f"{name}.txt")
+    if not release:
+        return figures["fire"]
     return figures["fire"], figures["release"]
 
 
@@ -150,12 +267,14 @@ def search(folder, header, noise, name="search"):
     stop = search_end() + 0.5e-6
     bits = [f"trim{bit}" for bit in range(5, -1, -1)]
     body = "\n".join([
-        f".param noise_rms={noise:g} vth=0 vth_at=0",
+        operating_point(folder, header),
+        f".param vth=0 vth_at={stop + 1e-6:g} {idle_params()} {noise_params(noise)}",
         "Vsup   vdd   0  {vdd}",
         "Vhalf  half  0  {vdd/2}",
         logic_pins(),
+        ".save " + " ".join(f"v({node})" for node in SEARCH_NODES),
         ".control",
-        f"tran 2n {stop:g}TRAN_LIMIT",
+        f"tran 10n {stop:g}TRAN_LIMIT",
         "meas tran busy_start when v(search)=v(half) rise=1",
         "meas tran busy_end when v(search)=v(half) fall=1",
         f"echo \"busy_start = $&busy_start\" > {name}.txt",
@@ -175,17 +294,13 @@ def search(folder, header, noise, name="search"):
 def run_cosim(folder, name, title, body, header):
     """Run a deck with the controller, whose tran line ends in TRAN_LIMIT.
 
-    A run that Icarus stops with a time reversal is run again with a smaller
-    step limit, and the log says so. Any other error, or a reversal at every
-    limit, raises.
+    A run that stops on a time reversal or a step too small is run again with
+    the next attempt's options, and the log says so. Any other error, or a
+    stop at every attempt, raises.
     """
-    # A transient operating point runs Icarus ahead of time zero, after which
-    # the controller never starts. Skipping the first direct iteration lets
-    # source stepping find the point where ff_cold otherwise fell back to it.
-    body = ".options noopiter\n" + body
-    for max_step in COSIM_MAX_STEPS:
+    for options, max_step in COSIM_ATTEMPTS:
         limit = "" if max_step is None else f" 0 {max_step:g}"
-        text = spicerun.deck(title, body.replace("TRAN_LIMIT", limit), header)
+        text = spicerun.deck(title, options + "\n" + body.replace("TRAN_LIMIT", limit), header)
         try:
             spicerun.run(folder, name, text)
             failure = None
@@ -200,9 +315,9 @@ def run_cosim(folder, name, title, body, header):
                                       "from which the controller cannot start") from failure
         if failure is None:
             return log
-        if "time reversal" not in log or max_step == COSIM_MAX_STEPS[-1]:
+        if not any(reason in log for reason in RETRIED) or (options, max_step) == COSIM_ATTEMPTS[-1]:
             raise failure
-        print(f"{name}: {failure}; run again with a smaller step limit", file=sys.stderr)
+        print(f"{name}: {failure}; run again with the next options", file=sys.stderr)
 
 
 def decode_code(figures):

@@ -12,6 +12,7 @@ Vsup     vdd   0     {vdd}
 Vhalf    half  0     {vdd/2}
 Xhit     tube  0     hit q={charge} td=50n
 
+.save v(dout) v(half) v(out) v(vbl) v(xch.so)
 .options method=gear reltol=1e-4
 .control
 
@@ -21,10 +22,10 @@ meas dc vtrip find v-sweep when v(dout)=v(half) cross=1
 set trip = "$&vtrip"
 
 * charge gain from 10 fC
-tran 0.1n 300n
+tran 0.1n 200n 0 0.5n
 let distance = v(vbl) - v(xch.so)
 meas tran base avg distance from=10n to=45n
-meas tran peak max distance from=50n to=300n
+meas tran peak max distance from=50n to=200n
 let gain_v_fc = (peak - base) / 10
 
 * threshold at 2 fC above the trip point
@@ -37,7 +38,7 @@ echo "gain_v_fc = $&gain_v_fc" >> walk.txt
 foreach q 5f 10f 20f 50f 100f 200f 500f
   alterparam charge = $q
   reset
-  tran 0.2n 400n
+  tran 0.2n 150n 0 0.5n
   let tout = 0
   meas tran tout when v(out)=v(half) rise=1
   let delay = tout - 50n
