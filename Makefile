@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 SHELL      := bash
 CONFIG     := signoff/bhidra.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD      := build
 PYTHON     ?= python3
 BENCHES    := enc walk tail linearity oneshot power startup stability trim chain
@@ -13,14 +14,14 @@ LOGIC_TB   := $(BUILD)/tests/trim_sar_tb.vvp $(BUILD)/tests/trim_sar_reset_tb.vv
 GDS        := $(BUILD)/gds/disc.gds $(BUILD)/gds/trimdac.gds
 KLAYOUT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout logic-bench typical signoff pending check test clean
+.PHONY: all build layout logic-bench typical crossings signoff cost pending check test clean FORCE
 
 all: typical
 
 # ============================================================================
 # Build from source
 # ============================================================================
-build: $(VVP) $(LOGIC_TB)
+build: $(VVP) $(LOGIC_TB) $(GDS)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
@@ -49,15 +50,55 @@ logic-bench: $(LOGIC_TB)
 # Whole channel at the typical corner
 # ============================================================================
 typical: build
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^$$bench tt:|FAIL|error" || exit 1; \
-	done
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j$$(nproc) $(BENCHES:%=$(BUILD)/typical/%.log); status=$$?; \
+	echo "typical corner: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
+
+# One bench at tt in its own run folder; a bench that gives no figure fails.
+$(BUILD)/typical/%.log: FORCE build
+	@mkdir -p $(dir $@)
+	@signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(BUILD)/typical/$* > $@ 2>&1; \
+	if grep -qE "exited with|gave no value|not measured|error" $@ || ! grep -qE "^$* tt:" $@; then \
+	  cat $@; exit 1; fi; \
+	grep -E "^$* tt:" $@
+
+FORCE:
+
+# ============================================================================
+# Crossings of passives against transistors, outside CI
+# ============================================================================
+CROSSINGS  := ss_lowrc_hot ss_lowrc_cold ff_highrc_hot ff_highrc_cold
+SHORTEST   := startup enc tail walk oneshot trim
+
+crossings: build
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
+	  echo "$$bench $$corner"; \
+	done; done | xargs -P $$(nproc) -n 2 sh -c \
+	  'signoff sim benches/outside.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/crossings/$$0_$$1 \
+	   > $(BUILD)/crossings/$$0_$$1.log 2>&1; grep -E "^$$0 $$1:|row " $(BUILD)/crossings/$$0_$$1.log' \
+	  | tee $(BUILD)/crossings.txt
 
 # ============================================================================
 # Sign-off, as CI runs it
 # ============================================================================
+# Every configuration in turn; each one's processor time is kept beside its
+# report, because the checks run their benches on every core.
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); mkdir -p $(BUILD)/cost; \
+	  /usr/bin/time -f "%U %S %e" -o $(BUILD)/cost/$$name.txt signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory cost; exit $$status
+
+cost:
+	@echo "---- processor time of signoff run ----"
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  awk -v name=$$name '{ printf "%-10s %6.1f core-minutes, %5.1f minutes\n", name, ($$1 + $$2) / 60, $$3 / 60 }' \
+	    $(BUILD)/cost/$$name.txt || exit 1; \
+	done; \
+	cat $(CONFIGS:signoff/%.toml=$(BUILD)/cost/%.txt) | \
+	  awk '{ total += $$1 + $$2 } END { printf "all        %6.1f core-minutes\n", total / 60 }'
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -66,8 +107,7 @@ pending:
 check:
 	$(PYTHON) -m pytest -q tests
 
-test: build
-	signoff run $(CONFIG)
+test: signoff
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory check
 

@@ -54,6 +54,7 @@ def main():
 
     print(f"gain_mv_fc = {gain * 1e3:.6g}")
     print(f"vth_mv = {vth * 1e3:.6g}")
+    print(f"tail_cut_us = {TAIL_CUT * 1e6:.6g}")
     print(f"pulses = {count}")
     return 0
 

@@ -56,6 +56,19 @@ def walk(folder):
     return result
 
 
+def tot(folder):
+    figures = measure.read_figures(folder / "tot.txt")
+    widths = {name: value for name, value in figures.items() if name.startswith("tot_")}
+    if len(widths) != 4:
+        raise measure.MeasureError(f"tot.txt holds {len(widths)} widths, expected 4")
+    if any(value <= 0 for value in widths.values()):
+        raise measure.MeasureError("a time over threshold is not positive")
+    result = {"vth_mv": figures["vth_v"] * 1e3}
+    for name, value in widths.items():
+        result[name + "_us"] = value * 1e6
+    return result
+
+
 def oneshot(folder):
     time, (v_out, v_din) = measure.read_wrdata(folder / "oneshot.txt", 2)
     level = 0.5 * v_din.max()
@@ -94,6 +107,7 @@ BENCHES = {
     "tail": tail,
     "linearity": linearity,
     "walk": walk,
+    "tot": tot,
     "oneshot": oneshot,
     "startup": startup,
 }

@@ -244,3 +244,60 @@ In the third CI run, mismatch sample 25 still fell back to a transient
 operating point in its search with noopiter, so the row offset_trim_mc stays
 open until the search's operating point is made robust.
 
+
+4 Sign-off runs
+===============
+
+4.1 Search transient held by its noise source
+---------------------------------------------
+
+One trim search at tt took 4.5 minutes of a 6-minute ``trim`` run, and the
+thirty mismatch samples about 4.5 core-hours. The bench's noise source
+stepped every 5 ns, so the 14.5 us transient held about 2,900 breakpoints.
+Inside the search window the noise now steps once a clock period, on the
+sampling edge, so each of the 96 samples still sees its own draw and settles
+for a whole period. The clock runs at 20 MHz, and the decks with the
+controller run at a reltol of 1e-3, falling back to the configuration's
+1e-4 on a step too small. Saving only the nodes that the deck reads gained
+nothing. In dev decks of the same search at tt the transient took 266 s,
+then 92 s with the held noise, 58 s at 20 MHz and 30 s at the looser
+reltol, and every variant ended on code 32. After the search, the
+``chain`` bench keeps 5 ns steps, close to the spectrum at SO.
+
+4.2 Operating point lost in the search decks
+--------------------------------------------
+
+Every deck of the channel failed the spice3 gmin stepping and reached its
+operating point by source stepping, and in a search deck a failed source
+stepping fell back to a transient operating point, after which the
+controller never started (note 3.10). On op-only decks of single blocks the
+gmin stepping failed on the trim DAC alone, whose stacked units carry 45 nA,
+and on the one-shot alone, whose stacked gate nodes (``lp``, ``ap1``,
+``ap2``, ``kp``) sit between two off devices, so that only leakage sets them.
+Two methods put ``kp`` 25 mV apart. The search deck also starts with the
+threshold at zero and hysteresis on, which is the controller's reset state,
+so the latch sits inside its window with two stable states. With dynamic gmin
+stepping in place of the spice3 one, a DC deck of one of the thirty samples
+still fell back to a transient point.
+
+Each supply and temperature of a run is now solved once on an op-only deck
+with the controller's reset state on static pins and the threshold 50 mV
+below the baseline, where DOUT is low and the latch has one state. The
+search and chain decks hold the threshold there until 0.5 us and start from
+that point through ``.nodeset``, and reach it in a few direct iterations.
+Outside CI, the search deck's operating point was rerun at the five corners
+and at 27 C and 1.20 V, 70 C and 1.08 V and -10 C and 1.32 V for the thirty
+samples of seed 1 and of seed 2: 179 of 180 sample points and all fifteen
+corner points converged directly, one by source stepping, and none fell back
+to a transient point (dev runs of the operating point alone, schematic).
+
+4.3 Operating point from another pin state
+------------------------------------------
+
+A ``.nodeset`` taken at code 32 with hysteresis on made the DC sweeps at
+another code or with hysteresis off fall back to a transient operating
+point, one of which took 8 minutes and another failed. The start point is
+used only by decks whose pins equal it (the searches, the chain and the gain
+decks). A coarse sweep followed by a fine one that started at the crossing
+failed the same way at code 63, so each trip point is one sweep from the
+quiet side in 0.1 mV steps.

@@ -228,6 +228,23 @@ def test_post_walk_refuses_a_missing_charge(tmp_path, monkeypatch):
     assert post.main(["post.py", "walk"]) == 1
 
 
+def test_post_tot_of_known_widths(tmp_path, monkeypatch):
+    (tmp_path / "tot.txt").write_text((CASES / "tot_good.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "tot"]) == 0
+    figures = post.tot(tmp_path)
+    assert figures["tot_5f_us"] == pytest.approx(0.058)
+    assert figures["tot_500f_us"] == pytest.approx(8.0)
+    assert figures["vth_mv"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("name", ["tot_missing_charge.txt", "tot_negative.txt"])
+def test_post_tot_refuses(tmp_path, monkeypatch, name):
+    (tmp_path / "tot.txt").write_text((CASES / name).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "tot"]) == 1
+
+
 def test_post_refuses_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "tail"]) == 1
@@ -287,7 +304,7 @@ def test_stimulus_clock_alternates_every_half_period():
     assert times == sorted(times) and len(set(times)) == len(times)
     clock_edges = [(time, levels[2]) for time, levels in rows]
     changes = [(time, level) for (time, level), (_, before) in zip(clock_edges[1:], clock_edges) if level != before]
-    assert changes[0] == (pytest.approx(50e-9), True)
+    assert changes[0] == (pytest.approx(trimrun.CLOCK_PERIOD / 2), True)
     gaps = [later - earlier for (earlier, _), (later, _) in zip(changes, changes[1:])]
     assert all(gap == pytest.approx(trimrun.CLOCK_PERIOD / 2) for gap in gaps)
 
