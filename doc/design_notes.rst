@@ -141,6 +141,95 @@ most of it the latch's slow swing at small overdrive. The gain stages ahead
 of the latch brought the ``walk`` bench from 13.1 ns to 8.9 ns at tt; the row
 is still open.
 
+2.10 Discriminator walk at small overdrive
+------------------------------------------
+
+At 5 fC the time went into the hysteresis pair: its input passed the trip
+point about 1.2 ns after SO crossed the level, and its outputs then slewed
+about 0.9 V on nodes of some 35 fF from 20 uA for 3.1 ns. The
+discriminator's share of the walk was 3.29 ns at tt and 4.42 ns at ss_hot
+against a budget of 1.5 ns (whole-channel dev decks, schematic). Three
+attempts were recorded, each with the ``walk`` bench as it stood before its
+transients were shortened and only the discriminator swapped.
+
+The table gives each attempt's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 12 16 12
+
+   * - Try
+     - Change
+     - Walk tt
+     - Walk ss_hot
+     - Hysteresis, 5 corners
+     - Linearity tt
+   * - base
+     - first cut
+     - 8.95 ns
+     - 10.96 ns
+     - 2.32 to 2.80 mV
+     - 1.08%
+   * - 1
+     - VBP sources of 15 uA beside the stage-1 and stage-2 diodes, so the
+       gain ahead of the latch rises about 2.4 times; cross pair 3.8 um
+     - 8.00 ns
+     - 9.36 ns
+     - 1.80 to 2.92 mV
+     - 0.04%
+   * - 2
+     - the latch at half width
+     - 7.63 ns
+     - 8.94 ns
+     - 2.56 to 3.96 mV
+     - 0.04%
+   * - 3
+     - latch tail of twelve units, cross pair 1.8 um (kept)
+     - 7.56 ns
+     - 8.85 ns
+     - 2.24 to 3.40 mV
+     - 0.06%
+
+The third attempt brings the discriminator's share to 1.88 ns at tt and
+2.24 ns at ss_hot. The widest window (ss_hot) is about 1.7 fC, inside the
+2 fC threshold. What is left is the latch's regeneration at small overdrive
+and its swing into the current comparator. The row stays open.
+
+2.11 Wire load of the drawn discriminator
+-----------------------------------------
+
+The first clean layout took every net that spans several rows to Metal3
+columns at the far right, which put about 90 fF on d1 and d2 and 30 fF on e1
+and e2, and the discriminator's share of the walk rose to 4.5 ns on the
+extracted netlist. Each column now sits beside its net's devices, which cut
+those loads to about 30 fF and 12 fF. On the extracted discriminator the walk
+bench then read 8.36 ns at tt and 9.93 ns at ss_hot with the first cut's
+front end (dev reruns).
+
+2.12 Second pulse at DOUT's release
+-----------------------------------
+
+After a hit with the detector's current uncut, SO's tail crosses the release
+level slowly (1.40 mV/us after 100 fC and 0.185 mV/us after 500 fC at
+ss_cold). The discriminator and one-shot alone at ss_cold were driven
+through R3 by the recorded noiseless tail plus seeded noise of SO's own
+spectrum from ``.noise`` (0.378 mV rms). The nominal design gave no second
+pulse in 83 trials. With the discriminator's mismatch sample 17, whose
+window of 1.88 mV is the narrowest of 20 samples at ss_cold, noise seeds 17
+and 326 gave two DOUT rises and two OUT pulses after 500 fC. In the five
+double pulses found, DOUT was low for 34 to 444 ns before it fired again. A
+wider window cannot be had inside the threshold, so the one-shot re-arms
+only after DOUT has been low for a set time (note 3.11).
+
+2.13 Offset of the discriminator
+--------------------------------
+
+DC sweeps of the discriminator alone at tt with mismatch on its own devices
+only (30 seeds) gave 1.98 mV sigma at SO (0.97 fC), about 6% of the variance
+of the spread before trim. The input pair gives 1.55 mV, the stage-1 loads
+0.58 mV and everything behind stage 1 0.94 mV. No change was made for
+offset.
+
 3 One-shot and controller
 =========================
 

@@ -64,7 +64,7 @@ not yet been made at every corner, the column says so.
    * - R7
      - A six-step search truncates, so the residual reaches one LSB.
      - blocks ``offset_trim_mc``
-     - Half-unit rounding cell (changed by A1 below).
+     - Half-unit rounding cell (changed by P1 below).
      - ``offset_trim_mc``; the logic bench ``logic`` has a discriminator
        stand-in 0.9 of a code above code 32, with the half unit moved during
        the search, and checks that the search ends on code 33 (and on 32 for
@@ -126,11 +126,11 @@ shows it.
        hysteresis lets DOUT chatter on the slow return and fire twice.
      - risks ``function``
      - The chain bench runs each hit's tail for 2.9 us and adds seeded noise
-       sized from the same run's ``.noise`` (A4). Widening the hysteresis to
+       sized from the same run's ``.noise`` (P4). Widening the hysteresis to
        1.5 to 2 fC, as first planned, put the release level at or below the
        baseline at the 2 fC threshold and held DOUT high after a 5 fC hit
        (design note 2.7), so the window is about 1.3 fC, 4.5 to 5 sigma of
-       the noise at the pair's gates (A6).
+       the noise at the pair's gates (P6).
      - ``chain`` at every corner.
    * - S2
      - ENC at ff_hot, where every RC shrinks to 0.81, is about 1670 e against
@@ -143,19 +143,19 @@ shows it.
      - Each corner trims itself, so drift of a code trimmed at 27 C and 1.20 V
        is never checked.
      - risks the main figure
-     - The trim bench also prints ``offset_held_fc`` (A5).
+     - The trim bench also prints ``offset_held_fc`` (P5).
      - ``trim`` at every corner, row ``offset_held`` of the project.
    * - S4
      - A fixed half-unit cell is present during and after the search, so it
        cannot round and the residual spans 0 to 1 LSB.
      - blocks ``offset_trim_mc``
-     - The half-unit cell moves with SEARCH (A1).
+     - The half-unit cell moves with SEARCH (P1).
      - ``trim``; ``offset_trim_mc``.
 
 3 Review of the amendments
 ==========================
 
-The amendments A1 to A5 below changed the plan. They were reviewed by reading
+The amendments P1 to P5 below changed the plan. They were reviewed by reading
 the specification and the amended plan alone, with hand and numpy
 calculation.
 
@@ -165,20 +165,20 @@ calculation.
 
    * - ID
      - Amendment
-   * - A1
+   * - P1
      - A pin SEARCH, from the controller's BUSY, moves half a unit of DAC
        current during the search, so that the search rounds to the nearest
        code.
-   * - A2
+   * - P2
      - The trim resistors R_A and R_B sit inside the discriminator, in front
        of the pair's gates.
-   * - A3
+   * - P3
      - The preamp and the shaper bring their feedback nodes out as ports, which
        the top joins, so that the stability bench can open each loop.
-   * - A4
+   * - P4
      - The trim and chain benches add seeded noise at the threshold, and the
        chain runs each hit's tail for 2.9 us. Hysteresis of 1.5 to 2 fC.
-   * - A5
+   * - P5
      - The trim bench also reports the offset of a code found at 27 C and
        1.20 V and held at the corner's supply and temperature.
 
@@ -251,9 +251,9 @@ The review found the following faults.
 4 Review of the discriminator amendment
 =======================================
 
-The amendment A6 below changed the plan after the first cut of the
+The amendment P6 below changed the plan after the first cut of the
 discriminator failed in the whole chain (design notes 2.1, 2.5 and 2.7). It
-was reviewed by reading the specification, the plan and A1 to A6 alone, with
+was reviewed by reading the specification, the plan and P1 to P6 alone, with
 hand and numpy calculation.
 
 .. list-table::
@@ -262,10 +262,10 @@ hand and numpy calculation.
 
    * - ID
      - Amendment
-   * - A6
+   * - P6
      - Two diode-loaded nMOS-pair gain stages sit ahead of the pair with the
        diode plus cross-coupled load, so the latch's swing stays off SO. The
-       hysteresis is about 1.3 fC instead of A4's 1.5 to 2 fC. R_B is
+       hysteresis is about 1.3 fC instead of P4's 1.5 to 2 fC. R_B is
        3.4 kohm longer than R_A. The discriminator takes about 0.15 mA, and
        the DAC's reference carries sixteen units.
 

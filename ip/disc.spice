@@ -2,7 +2,7 @@
 * disc.spice  continuous-time discriminator with switchable hysteresis
 * ----------------------------------------------------------------------------
 * Two diode-loaded gain stages ahead of the hysteresis pair keep the latch's
-* swing off SO and scale its hysteresis down to about 1 fC at the input. A
+* swing off SO and scale its hysteresis down to about 1.5 fC at the input. A
 * current comparator and a replica inverter give the rail-to-rail DOUT.
 
 .subckt disc SO THR TA TB HYST DOUT VBN VBP VDD VSS
@@ -27,9 +27,13 @@ XM1    d1     TA     t1     VSS  sg13_lv_nmos w=24u l=0.5u ng=4  as=5.1p ad=5.1p
 XM2    d2     TB     t1     VSS  sg13_lv_nmos w=24u l=0.5u ng=4  as=5.1p ad=5.1p ps=31.7u pd=31.7u
 * ten VBN units (about 40 uA), Vdsat about 0.1 V
 XMT1   t1     VBN    VSS    VSS  sg13_lv_nmos w=20u l=1u ng=10 as=3.74p ad=3.74p ps=25.74u pd=25.74u
-* diode loads: gain about 2 and a low-impedance node the latch cannot kick
+* Diode loads keep d1 and d2 low-impedance, so the latch cannot kick SO.
+* The VBP sources beside them carry 15 uA of each side's current, which
+* lowers the diodes' gm and raises the stage gain at no extra supply current.
 XMD1   d1     d1     VDD    VDD  sg13_lv_pmos w=4.5u l=0.4u      as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XMD2   d2     d2     VDD    VDD  sg13_lv_pmos w=4.5u l=0.4u      as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMB1   d1     VBP    VDD    VDD  sg13_lv_pmos w=12u l=1u ng=3    as=2.89p ad=2.89p ps=18.63u pd=18.63u
+XMB2   d2     VBP    VDD    VDD  sg13_lv_pmos w=12u l=1u ng=3    as=2.89p ad=2.89p ps=18.63u pd=18.63u
 
 * ----------------------------------------------------------------------------
 * Stage 2: second gain stage
@@ -42,22 +46,26 @@ XM6    f2     d2     t3     VSS  sg13_lv_nmos w=8u l=0.5u ng=2   as=2.04p ad=2.0
 XMT3   t3     VBN    VSS    VSS  sg13_lv_nmos w=16u l=1u ng=8  as=2.99p ad=2.99p ps=20.94u pd=20.94u
 XMD5   f1     f1     VDD    VDD  sg13_lv_pmos w=3.5u l=0.4u      as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XMD6   f2     f2     VDD    VDD  sg13_lv_pmos w=3.5u l=0.4u      as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* three VBP units, as in stage 1
+XMB5   f1     VBP    VDD    VDD  sg13_lv_pmos w=12u l=1u ng=3    as=2.89p ad=2.89p ps=18.63u pd=18.63u
+XMB6   f2     VBP    VDD    VDD  sg13_lv_pmos w=12u l=1u ng=3    as=2.89p ad=2.89p ps=18.63u pd=18.63u
 
 * ----------------------------------------------------------------------------
 * Stage 3: pair with hysteresis
 * ----------------------------------------------------------------------------
 
-XM3    e1     f1     t2     VSS  sg13_lv_nmos w=4u l=0.5u ng=2   as=1.02p ad=1.02p ps=7.02u pd=7.02u
-XM4    e2     f2     t2     VSS  sg13_lv_nmos w=4u l=0.5u ng=2   as=1.02p ad=1.02p ps=7.02u pd=7.02u
-* eight VBN units
-XMT2   t2     VBN    VSS    VSS  sg13_lv_nmos w=16u l=1u ng=8  as=2.99p ad=2.99p ps=20.94u pd=20.94u
-XMD3   e1     e1     VDD    VDD  sg13_lv_pmos w=2u l=0.25u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD4   e2     e2     VDD    VDD  sg13_lv_pmos w=2u l=0.25u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3    e1     f1     t2     VSS  sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4    e2     f2     t2     VSS  sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Small devices on twelve VBN units keep the latch nodes light, because
+* their slewing set most of the delay at small overdrive.
+XMT2   t2     VBN    VSS    VSS  sg13_lv_nmos w=24u l=1u ng=12 as=4.36p ad=4.36p ps=30.3u pd=30.3u
+XMD3   e1     e1     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD4   e2     e2     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The cross pair must beat the diodes' gm plus the output conductances
-* before it latches, near a ratio of 1.35. At 1.45 the window is 2.3 to
-* 2.9 mV at SO over the five corners; each 0.1 of ratio adds about 2 mV.
-XMX3   e1     e2     hs     VDD  sg13_lv_pmos w=2.9u l=0.25u     as=0.986p ad=0.986p ps=6.48u pd=6.48u
-XMX4   e2     e1     hs     VDD  sg13_lv_pmos w=2.9u l=0.25u     as=0.986p ad=0.986p ps=6.48u pd=6.48u
+* before it latches. At a ratio of 1.8 the window is 2.2 to 3.4 mV at SO over
+* the five corners, so it stays inside the 2 fC threshold.
+XMX3   e1     e2     hs     VDD  sg13_lv_pmos w=1.8u l=0.25u     as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMX4   e2     e1     hs     VDD  sg13_lv_pmos w=1.8u l=0.25u     as=0.612p ad=0.612p ps=4.28u pd=4.28u
 * HYST low opens the cross pair
 XMH    hs     hystb  VDD    VDD  sg13_lv_pmos w=4u l=0.13u ng=2  as=1.02p ad=1.02p ps=7.02u pd=7.02u
 
@@ -68,11 +76,11 @@ XMHP   hystb  HYST   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u     as=0.204p ad=0.
 * Current comparator
 * ----------------------------------------------------------------------------
 
-* M7 and M8 copy the diodes' currents one to one
-XM7    o1     e1     VDD    VDD  sg13_lv_pmos w=2u l=0.25u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* M7 and M8 copy the latch diodes' currents one to one
+XM7    o1     e1     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM9    o1     o1     VSS    VSS  sg13_lv_nmos w=2u l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM10   x      o1     VSS    VSS  sg13_lv_nmos w=2u l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8    x      e2     VDD    VDD  sg13_lv_pmos w=2u l=0.25u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM8    x      e2     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Output buffer
@@ -84,15 +92,5 @@ XM11   xb     x      VSS    VSS  sg13_lv_nmos w=1.6u l=1u        as=0.544p ad=0.
 XM12   xb     VBP    VDD    VDD  sg13_lv_pmos w=8u l=1u ng=2     as=2.04p ad=2.04p ps=13.02u pd=13.02u
 XMBN   DOUT   xb     VSS    VSS  sg13_lv_nmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBP   DOUT   xb     VDD    VDD  sg13_lv_pmos w=2u l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ----------------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------------
-
-CWTA   TA     VSS    10f
-CWTB   TB     VSS    10f
-CWX    x      VSS    3f
-CWXB   xb     VSS    3f
-CWOUT  DOUT   VSS    5f
 
 .ends disc

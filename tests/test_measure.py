@@ -318,3 +318,46 @@ def test_stimulus_reset_and_start_windows():
     first_low_after = min(time for time, levels in rows if time > trimrun.START_AT and not levels[0])
     assert first_low_after == pytest.approx(trimrun.START_AT + 3 * trimrun.CLOCK_PERIOD)
     assert rows[-1][0] > trimrun.search_end() + 10e-6
+
+
+# ============================================================================
+# Discriminator bench
+# ============================================================================
+
+def write_dout(path, edges, vdd=1.2, stop=10e-6, step=1e-9):
+    """A wrdata file of DOUT, high between each pair of edges."""
+    lines = []
+    for index in range(int(stop / step)):
+        time = index * step
+        high = any(rise <= time < fall for rise, fall in edges)
+        lines.append(f"{time:.6e} {vdd if high else 0.0:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_disc_post_counts_three_pulses(tmp_path, monkeypatch, capsys):
+    import disc_post
+    write_dout(tmp_path / "dout.txt", [(0.2e-6, 0.3e-6), (1.7e-6, 2.5e-6), (3.2e-6, 4.9e-6)])
+    (tmp_path / "disc.txt").write_text("vth_v = 4e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert disc_post.main() == 0
+    assert "pulses = 3" in capsys.readouterr().out
+
+
+def test_disc_post_counts_a_second_firing(tmp_path, monkeypatch, capsys):
+    import disc_post
+    write_dout(tmp_path / "dout.txt", [(0.2e-6, 0.3e-6), (1.7e-6, 2.5e-6), (3.2e-6, 4.9e-6), (5.0e-6, 5.1e-6)])
+    (tmp_path / "disc.txt").write_text("vth_v = 4e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert disc_post.main() == 0
+    assert "pulses = 4" in capsys.readouterr().out
+
+
+def test_disc_post_refuses_a_garbled_file(tmp_path, monkeypatch):
+    import disc_post
+    (tmp_path / "dout.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    (tmp_path / "disc.txt").write_text("vth_v = 4e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert disc_post.main() == 1
