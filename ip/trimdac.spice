@@ -8,42 +8,56 @@
 * Unit reference
 * ----------------------------------------------------------------------------
 
-* Sixteen nMOS stacks from VBN set sixteen units into the pMOS diode stacks,
-* so every pMOS unit below carries one unit by geometry alone. Sixteen, not
-* four, because their 0.7 uA charges the 9 pF of unit gates on pref in a few
-* microseconds at power-up; four units took 37 us.
-XMRN0a    pref    VBN     rn0     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN0b    rn0     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN1a    pref    VBN     rn1     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN1b    rn1     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN2a    pref    VBN     rn2     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN2b    rn2     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN3a    pref    VBN     rn3     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN3b    rn3     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN4a    pref    VBN     rn4     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN4b    rn4     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN5a    pref    VBN     rn5     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN5b    rn5     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN6a    pref    VBN     rn6     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN6b    rn6     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN7a    pref    VBN     rn7     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN7b    rn7     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN8a    pref    VBN     rn8     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN8b    rn8     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN9a    pref    VBN     rn9     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN9b    rn9     VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN10a   pref    VBN     rn10    VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN10b   rn10    VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN11a   pref    VBN     rn11    VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN11b   rn11    VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN12a   pref    VBN     rn12    VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN12b   rn12    VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN13a   pref    VBN     rn13    VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN13b   rn13    VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN14a   pref    VBN     rn14    VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN14b   rn14    VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN15a   pref    VBN     rn15    VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRN15b   rn15    VBN     VSS     VSS  sg13_lv_nmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* Every unit is four VBN fingers' 20 uA over 16 and over 49, each ratio one
+* of like devices, so the step I x R follows the resistors of its path.
+
+* Four VBN finger copies, each cascoded so that its drain sits near the VBN
+* diode's level instead of following VDD, which at l=1u moves the current by
+* several %. One copy alone left a 4.4% sigma on the full scale, four 1.9%.
+XMNA0     na      VBN     VSS     VSS  sg13_lv_nmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA1     na      VBN     VSS     VSS  sg13_lv_nmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA2     na      VBN     VSS     VSS  sg13_lv_nmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA3     na      VBN     VSS     VSS  sg13_lv_nmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNAC0    pa      vca     na      VSS  sg13_lv_nmos w=4u l=0.5u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNAC1    pa      vca     na      VSS  sg13_lv_nmos w=4u l=0.5u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNAC2    pa      vca     na      VSS  sg13_lv_nmos w=4u l=0.5u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNAC3    pa      vca     na      VSS  sg13_lv_nmos w=4u l=0.5u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* divide by 16, pMOS fingers of 32 um2 for matching
+XMPA0     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA1     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA2     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA3     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA4     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA5     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA6     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA7     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA8     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA9     pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA10    pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA11    pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA12    pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA13    pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA14    pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPA15    pa      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPC      nb      pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* turn into pref, long nMOS in strong inversion for matching
+XMND      nb      nb      VSS     VSS  sg13_lv_nmos w=2u l=16u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNP      pref    nb      VSS     VSS  sg13_lv_nmos w=2u l=16u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cascode bias, from one more pMOS finger
+XMBP      vca     pa      VDD     VDD  sg13_lv_pmos w=8u l=4u         as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMBN      vca     vca     vcb     VSS  sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBM      vcb     vcb     VSS     VSS  sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The chain also holds a state with no current, in which vca sits at VSS
+* and the cascode is off. A weak always-on pull-up on vca leaves it.
+XMBSa     vca     VSS     bs      VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMBSb     bs      VSS     VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* Forty-nine unit stacks keep pref's current above 1 uA, so the unit gates
+* on pref charge within the start-up time. The odd count fills the array.
 XMRP0a    pref    pref    rp0     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMRP0b    rp0     pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMRP1a    pref    pref    rp1     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -76,6 +90,72 @@ XMRP14a   pref    pref    rp14    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p 
 XMRP14b   rp14    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMRP15a   pref    pref    rp15    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMRP15b   rp15    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP16a   pref    pref    rp16    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP16b   rp16    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP17a   pref    pref    rp17    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP17b   rp17    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP18a   pref    pref    rp18    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP18b   rp18    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP19a   pref    pref    rp19    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP19b   rp19    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP20a   pref    pref    rp20    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP20b   rp20    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP21a   pref    pref    rp21    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP21b   rp21    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP22a   pref    pref    rp22    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP22b   rp22    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP23a   pref    pref    rp23    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP23b   rp23    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP24a   pref    pref    rp24    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP24b   rp24    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP25a   pref    pref    rp25    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP25b   rp25    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP26a   pref    pref    rp26    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP26b   rp26    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP27a   pref    pref    rp27    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP27b   rp27    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP28a   pref    pref    rp28    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP28b   rp28    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP29a   pref    pref    rp29    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP29b   rp29    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP30a   pref    pref    rp30    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP30b   rp30    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP31a   pref    pref    rp31    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP31b   rp31    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP32a   pref    pref    rp32    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP32b   rp32    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP33a   pref    pref    rp33    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP33b   rp33    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP34a   pref    pref    rp34    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP34b   rp34    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP35a   pref    pref    rp35    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP35b   rp35    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP36a   pref    pref    rp36    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP36b   rp36    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP37a   pref    pref    rp37    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP37b   rp37    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP38a   pref    pref    rp38    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP38b   rp38    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP39a   pref    pref    rp39    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP39b   rp39    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP40a   pref    pref    rp40    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP40b   rp40    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP41a   pref    pref    rp41    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP41b   rp41    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP42a   pref    pref    rp42    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP42b   rp42    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP43a   pref    pref    rp43    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP43b   rp43    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP44a   pref    pref    rp44    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP44b   rp44    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP45a   pref    pref    rp45    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP45b   rp45    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP46a   pref    pref    rp46    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP46b   rp46    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP47a   pref    pref    rp47    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP47b   rp47    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP48a   pref    pref    rp48    VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP48b   rp48    pref    VDD     VDD  sg13_lv_pmos w=0.4u l=25u      as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ----------------------------------------------------------------------------
 * Switch drive
