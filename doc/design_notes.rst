@@ -230,6 +230,63 @@ of the spread before trim. The input pair gives 1.55 mV, the stage-1 loads
 0.58 mV and everything behind stage 1 0.94 mV. No change was made for
 offset.
 
+2.14 Held code drifting with the DAC's step
+-------------------------------------------
+
+A code held from 27 C and 1.20 V drifted by up to 0.99 fC at the range's
+ends. Plain channel decks at tt with only the DAC swapped (trip points at
+codes 0, 16, 32, 48 and 63, nominal and five mismatch samples, schematic)
+split the drift into its DAC part, the LSB's change times the distance from
+mid-scale, and its offset part, the mid-code trip's own move. The LSB moved
+-5% at 70 C and 1.08 V and +6% at -10 C and 1.32 V, so the DAC part was 0.59
+to 0.73 fC at code 0 or 63 and the offset part 0 to 0.38 fC. The unit came
+from 50 um nMOS stacks gated by the 1 um VBN diode, an unlike pair whose
+ratio moves with temperature in weak inversion.
+
+The unit is now VBN finger copies of the diode's own geometry, a divider of
+sixteen like pMOS fingers, a like nMOS pair and 49 unit stacks in the pref
+diode, about 27 nA. Each copy is cascoded so that its drain sits near the
+diode's level. A plain copy put 0.40 V more across the copy than across the
+diode, which gave 42 nA instead of 26 nA and 11% a supply end in the
+review's device decks. The cascode's bias comes from one more divider
+finger, and a weak always-on pull-up removes the chain's zero-current
+state. The same decks then gave an LSB change of at most 1.9% and a DAC part
+of at most 0.13 fC, and the worst held end code drifted by 0.40 fC, most of
+it the offset part.
+
+2.15 Full scale of one small copy
+---------------------------------
+
+With one VBN finger copy the LSB spread by 6.7% sigma over those six runs,
+against 2.0% for the first cut. In a DC deck of the DAC and bias (10 seeds)
+the unit current spread by 4.4% with one copy, 3.7% with two and 1.9% with
+four copies feeding the sixteen divider fingers, so the DAC has four copies
+and four cascodes (20 uA in the branch, 18 uW). The rest comes from the bias
+block's own VBN diode of two 2 um fingers, which the copies match.
+
+2.16 Slow code steps at ff_hot
+------------------------------
+
+The ``trimdac`` bench first stepped the 64 codes every 25 ns. On the
+extracted DAC at ff_hot the DNL read 0.20 LSB, and 0.008 LSB at 200 ns a
+code, because the on switches see only about 0.3 V of Vsg at that corner's
+chain level while they charge the bit lines. The bench steps in Gray order
+every 200 ns and reads each level 20 ns before the next step. A code step
+inside the search settles in its 4-cycle window (200 ns at 20 MHz).
+
+2.17 DRC and LVS of the DAC array
+---------------------------------
+
+Three DRC rules failed on the first drawn array. The shared middle contact of
+a unit stack alone had too little Metal1 (M1.d), so each gets a
+0.16 by 0.6 um piece. Rows 51 um long left the middle rows over 20 um from
+the rails' taps (LU.a), so two tap strips cross the array at mirrored places.
+A column-wide implant split per segment broke pSD.b, so each segment of rows
+gets its own pSD. In LVS the end dummy rows had their gates on pref, so netgen
+merged them as one parallel device and counted 260 pMOS against 259. Their
+gates now go to VDD. The switch and driver wells were open from VDD because
+their Metal2 feed stopped 0.45 um short of the rail's Via1.
+
 3 One-shot and controller
 =========================
 
