@@ -23,6 +23,9 @@ def main():
     gain, _, noise = trimrun.gain_and_noise(folder, header)
     vth = THRESHOLD_FC * gain
 
+    # The threshold is set as the search ends. Held at zero with hysteresis
+    # on, noise fired DOUT at random in the gap before the first hit.
+    threshold_at = trimrun.busy_end()
     first_hit = trimrun.search_end() + 1e-6
     stop = first_hit + len(HITS_FC) * SPACING
     hits = [
@@ -31,8 +34,8 @@ def main():
     ]
     body = "\n".join([
         trimrun.operating_point(folder, header),
-        f".param vth={vth:g} vth_at={first_hit - 0.5e-6:g} {trimrun.idle_params()} "
-        f"{trimrun.noise_params(noise, white_at=trimrun.search_end())}",
+        f".param vth={vth:g} vth_at={threshold_at:g} {trimrun.idle_params()} "
+        f"{trimrun.noise_params(noise, white_at=threshold_at)}",
         "Vsup   vdd   0  {vdd}",
         trimrun.logic_pins(),
         *hits,
@@ -48,9 +51,9 @@ def main():
     time, (v_out, v_search, v_vdd) = measure.read_wrdata(folder / "chain.txt", 3)
     level = 0.5 * v_vdd[-1]
     busy = measure.pulses(time, v_search, level)
-    if not busy or busy[-1][1] > first_hit - 0.5e-6:
-        raise measure.MeasureError("the trim search did not finish before the first hit")
-    count = sum(1 for rise, _ in measure.pulses(time, v_out, level) if rise > busy[-1][1])
+    if not busy or busy[-1][1] > threshold_at:
+        raise measure.MeasureError("the trim search did not finish before the threshold was set")
+    count = sum(1 for rise, _ in measure.pulses(time, v_out, level) if rise > threshold_at)
 
     print(f"gain_mv_fc = {gain * 1e3:.6g}")
     print(f"vth_mv = {vth * 1e3:.6g}")

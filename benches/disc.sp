@@ -48,7 +48,7 @@ Rrise    zero     rise     1k
 Crise    rise     0        5p
 Bshaper  so_src   0        v = v(vbl) + 0.35 * tanh(1.966 * v(rise) / 0.35)
 XR3      so_src   so       0  rppd w=1u l=19.19u
-XC3      so       0        cap_cmim w=19.95u l=19.95u
+XC3      so       0        cap_cmim w=15.45u l=15.45u
 
 .options method=gear reltol=1e-4
 .control

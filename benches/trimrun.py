@@ -13,18 +13,20 @@ ROOT = spicerun.ROOT
 HIT_START = 50e-9
 Q_GAIN = 10e-15
 
-# Trip points: one sweep from the quiet side over the span. A coarse sweep
+# Trip points: one sweep from the quiet side over the span, 9 fC either side
+# of the baseline, five sigma of the spread before trim. A coarse sweep
 # followed by a fine one started at the crossing needed a fresh operating
 # point there, which at some codes and thresholds fell back to a transient
 # one and failed.
-TRIP_SPAN = 0.04
+TRIP_SPAN = 0.02
 TRIP_STEP = 1e-4
 
 # Search timing at 20 MHz
 CLOCK_PERIOD = 50e-9
 RESET_END = 0.5e-6
 START_AT = 1.0e-6
-SEARCH_CYCLES = 6 * (4 + 16) + 10
+BUSY_CYCLES = 6 * (4 + 16)
+SEARCH_CYCLES = BUSY_CYCLES + 10
 
 # The decks with the controller run first at a reltol of 1e-3, which took
 # half the time of the configuration's 1e-4, and their code is checked by the
@@ -118,6 +120,11 @@ def search_end(start_at=START_AT):
     return start_at + SEARCH_CYCLES * CLOCK_PERIOD
 
 
+def busy_end(start_at=START_AT):
+    """Two periods after BUSY falls, which it does BUSY_CYCLES after its rise."""
+    return start_at + (BUSY_CYCLES + 2) * CLOCK_PERIOD
+
+
 def operating_point(folder, header):
     """An .include line that starts every node of the channel at its operating point.
 
@@ -182,10 +189,10 @@ def gain_and_noise(folder, header, name="gain", noise=True):
     TB, where the discriminator decides and the trim resistors add their own.
     """
     analyses = [
-        "noise v(xch.so,vbl) inoise dec 40 1k 10G",
+        "noise v(xch.so,vbl) inoise dec 20 1k 10G",
         "setplot noise1",
         f"wrdata {name}_noise_so.txt onoise_spectrum",
-        "noise v(xch.ta,xch.tb) inoise dec 40 1k 10G",
+        "noise v(xch.ta,xch.tb) inoise dec 20 1k 10G",
         "setplot noise3",
         f"wrdata {name}_noise_pair.txt onoise_spectrum",
     ] if noise else []

@@ -58,6 +58,87 @@ In ``.noise`` with a summary per device, ngspice's totals for OSDI devices were
 wrong. The noise split was read from the sub-entries (channel, gate and
 flicker noise) instead. The benches use only the total output spectrum.
 
+1.7 ENC of the first cut by device
+----------------------------------
+
+The largest parts of the ENC at 10 pF, read from the per-device sub-entries
+of ``.noise`` (note 1.6), were M1 758 e, the preamp's top source 573 e, Rf
+428 e, the shaper's R2 and R1 394 e and 344 e, the preamp's sink 315 e and
+the nine bias-line filters together 327 e, of 1347 e at tt. At ff_hot the
+same devices gave 1636 e. The preamp holds 70% of the noise power and the
+shaper 25% (dev decks, schematic). Every gate-line filter then got twice its
+resistance and capacitance, and the top source became 880 um over a 91 ohm
+rppd (0.1 V of degeneration, which keeps 57 mV above Vdsat at ss_cold),
+mirrored from a degenerated copy in the bias block. That gave 1259 e at tt
+and 1541 e at ff_hot in the ``enc`` bench. Halving the preamp's sink saved
+45 e more but halved the cascode's gm and cost 0.28 ns of walk, so it was
+dropped. The doubled VBT filter held the ``startup`` bench at 24.3 us against
+20 us, so that one filter is back at its first size (6.8 us).
+
+1.8 Shaping for the rise of the detector's current
+--------------------------------------------------
+
+With an ideal comparator at SO the chain's own walk was 5.63 ns at tt and
+6.53 ns at ss_hot, 2.1 ns of it from R3 C3 and the load on SO. Runs of one
+parameter each priced every time constant in walk against ENC. Halving C3
+saved 0.84 ns for 189 e, and a 25% longer RfCf saved 93 e for 0.24 ns, so C3
+went to 0.6 times (R3C3 1.8 ns, R3 stays because it carries the DAC's
+current), Rf to 59 kohm (RfCf 19 ns) and R2 to 0.9 times (R2C2 10.8 ns) to
+hold SO's gain near 2.25 mV/fC inside the linearity row at ff_hot. The chain
+alone then took 4.99 ns at tt and 5.76 ns at ss_hot (dev decks). The tail
+at 100 ns rose to 7.1 to 8.2%, inside its 10% limit. A third attempt, C1 and
+C2 1.4 times larger with R1 and R2 shorter, fell on the same line as every
+other variant: walk = 4.99 ns - 4.8 ps x (ENC - 1355 e) at tt, within
+0.15 ns. Within this architecture and power the chain trades walk against
+ENC along that line, and ENC at ff_hot stays near 1658 e.
+
+1.9 Baseline reference against SO
+---------------------------------
+
+At code 32 V(SO) - V(VBL) holds the DAC's SO-side current in R3 (4.36 mV at
+tt), which R_B in the discriminator cancels, and the front end's own part
+(-2.11 mV at tt, -3.74 mV at ss_cold), which had cancelled part of the
+former. The preamp's M1 ran 3.8% above the shaper input's current density
+and the VBL copy 1.2% above it. The degenerated top source's resistor was
+set to 101 ohm and the copy's input made 1% wider, which took the front
+end's part to 0.20 mV at tt, 0.69 mV at ff_hot and -1.52 mV at ss_cold
+(dev operating points). R_B then grew by 8.5 squares to recentre the
+mid-code offset, and the ``trim`` bench at tt read 0.16 fC before trim. The
+spread over the corners is not halved, because the preamp's degenerated top
+source and the shaper's plain mirrors do not move alike at ss_cold. Making
+them track needs new bias lines, since VBP also feeds the discriminator and
+the one-shot.
+
+1.10 Spread before trim from the front end
+------------------------------------------
+
+Operating points of the whole channel at tt with mismatch on one group of
+devices at a time (30 seeds) put nearly all of the first cut's 3.9 fC
+sigma in the front end: the shaper core 5.77 mV, the VBL copy 3.84 mV, the
+bias mirrors 1.94 mV and the preamp core 1.69 mV at SO, against 0.20 mV for
+the discriminator and DAC together in this run. The shaper input's offset
+reaches SO 1.71 times (1 + R2/R1). The kit gives each MOS instance one
+gate-length draw of 2 nm sigma, whatever its width, which is 1.5% at
+l=0.13u and dominated the shaper core. The inputs of the shaper and of the
+VBL copy are now one instance a finger, and M1 ten instances, to be drawn
+as interleaved common-centroid rows. Every device together then gave
+3.98 mV sigma, 1.8 fC. The gain rests on the kit's per-instance model.
+
+1.11 Passive select bits, not built
+-----------------------------------
+
+A worked design holds the RC product with select bits that switch C1 and C2
+together and C3 to VSS, with R3 and Rf fixed. Rf cannot be switched: in
+series the switches' capacitance turned it into an RC ladder (gain +7%,
+walk 5.38 ns), in parallel the branch loaded PO (5.73 ns). In a scratch
+prototype with the code set by hand the low passive corner went from 1658 e
+to 1473 e and the high one from 5.79 ns to 5.41 ns of chain walk, with
+0.18 ns lost to switch parasitics. Within a band of +-5% the chain would sit
+near 1518 e and 5.38 ns at the band's two ends, over both budgets with the
+discriminator's 1.5 ns, so the bits alone do not close the rows. The
+production measurement would be a ratiometric one-shot timer drawn like Rf
+and switched by the same bits. The select bits were not built.
+
 2 Discriminator and trim DAC
 ============================
 

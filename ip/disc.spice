@@ -13,10 +13,10 @@
 
 * The trim DAC's current flows through these, so a trim step is I x R.
 XRA    SO     TA     VSS  rppd w=1u l=13u
-* R_B is R_A plus 3.4 kohm: the DAC's common 1.5 uA sees the shaper's 5 kohm
+* R_B is R_A plus about 5.5 kohm. The DAC's common current sees the shaper's
 * R3 on the SO side and only VBL's 1.3 kohm and the bench's 100 ohm on the
-* THR side, which left 5 mV of offset at mid code with equal resistors.
-XRB    THR    TB     VSS  rppd w=1u l=25.5u
+* THR side, and the front end's own offset is near zero (design note 1.9).
+XRB    THR    TB     VSS  rppd w=1u l=34u
 
 * ----------------------------------------------------------------------------
 * Stage 1: input pair

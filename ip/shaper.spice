@@ -5,8 +5,15 @@
 .subckt shaper PO FB SUM SO VBN VBP VCP VDD VSS
 
 * ---- core -------------------------------------------------------------------
-* 0.1 mA at the density of the preamp input, so SUM, OUT and SO sit at PO
-XM1     FOLD  SUM   VSS   VSS  sg13_lv_nmos w=40u  l=0.13u ng=5   as=8.8p  ad=8.8p  ps=50.2u  pd=50.2u
+* 0.1 mA at the density of the preamp input, so SUM, OUT and SO sit at PO.
+* One instance a finger, interleaved with the VBL copy's two in one
+* common-centroid row. The kit draws one gate-length offset per instance,
+* which at l=0.13u dominated the SO against VBL spread as a single device.
+XM1A    FOLD  SUM   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1   as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM1B    FOLD  SUM   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1   as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM1C    FOLD  SUM   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1   as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM1D    FOLD  SUM   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1   as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM1E    FOLD  SUM   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 0.15 mA, 30 VBP units
 XMTOP   FOLD  VBPF  VDD   VDD  sg13_lv_pmos w=120u l=1u    ng=30  as=24p   ad=22.8p ps=140u   pd=131.4u
 XMCAS   OUT   VCPF  FOLD  VDD  sg13_lv_pmos w=50u  l=0.15u ng=5   as=11p   ad=11p   ps=62.2u  pd=62.2u
@@ -19,22 +26,24 @@ XMSINK  OUT   VBNF  VSS   VSS  sg13_lv_nmos w=20u  l=1u    ng=10  as=4.4p  ad=3.
 * zero R1C1 45 ns, 20% below the fitted middle exponential
 XR1     PO    FB    VSS  rppd w=1u l=37.55u b=8
 XC1     PO    FB    cap_cmim w=18.20u l=18.20u
-* pole R2C2 12 ns, high-frequency gain C1/C2 about 3
-XR2     OUT   FB    VSS  rppd w=1u l=38.14u b=6
+* pole R2C2 11 ns, high-frequency gain C1/C2 about 3
+XR2     OUT   FB    VSS  rppd w=1u l=34.21u b=6
 XC2     OUT   FB    cap_cmim w=10.56u l=10.56u
 
 * ---- integrator -------------------------------------------------------------
-* R3C3 3 ns
+* R3C3 1.8 ns. R3 also carries the trim current to SO, so its value is
+* kept and the pole is set by C3.
 XR3     OUT   SO    VSS  rppd w=1u l=19.19u
-XC3     SO    VSS   cap_cmim w=19.95u l=19.95u
+XC3     SO    VSS   cap_cmim w=15.45u l=15.45u
 
 * ---- bias filters -----------------------------------------------------------
-XRBP    VBP   VBPF  VSS  rppd w=1u l=37.48u b=19
-XCBP    VDD   VBPF  cap_cmim w=25.77u l=25.77u
-XRBN    VBN   VBNF  VSS  rppd w=1u l=37.48u b=19
-XCBN    VBNF  VSS   cap_cmim w=25.77u l=25.77u
-XRCP    VCP   VCPF  VSS  rppd w=1u l=37.48u b=19
-XCCP    VDD   VCPF  cap_cmim w=25.77u l=25.77u
+* about 0.2 MHz, far below the shaping band
+XRBP    VBP   VBPF  VSS  rppd w=1u l=37.46u b=39
+XCBP    VDD   VBPF  cap_cmim w=36.44u l=36.44u
+XRBN    VBN   VBNF  VSS  rppd w=1u l=37.46u b=39
+XCBN    VBNF  VSS   cap_cmim w=36.44u l=36.44u
+XRCP    VCP   VCPF  VSS  rppd w=1u l=37.46u b=39
+XCCP    VDD   VCPF  cap_cmim w=36.44u l=36.44u
 
 * ---- wire load estimates ----------------------------------------------------
 CWSUM   SUM   VSS   10f

@@ -59,7 +59,7 @@ def diode_unit(drain):
 
 
 rows = [
-    ("R", False, [("rppd", 13, "SO", "TA"), ("rppd", 25.5, "THR", "TB")]),
+    ("R", False, [("rppd", 13, "SO", "TA"), ("rppd", 34, "THR", "TB")]),
     ("A", False, [("ptap", "VSS", "g"), DUMMY,
                   pair_unit("TA", "d1"), pair_unit("TB", "d2"),
                   pair_unit("TB", "d2"), pair_unit("TA", "d1"), DUMMY, ("ptap", "VSS", "g")]),
