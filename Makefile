@@ -14,7 +14,7 @@ LOGIC_TB   := $(BUILD)/tests/trim_sar_tb.vvp $(BUILD)/tests/trim_sar_reset_tb.vv
 GDS        := $(BUILD)/gds/disc.gds $(BUILD)/gds/trimdac.gds
 KLAYOUT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout logic-bench typical crossings signoff cost pending check test clean FORCE
+.PHONY: all build layout plots logic-bench typical crossings signoff cost pending check test clean FORCE
 
 all: typical
 
@@ -39,6 +39,10 @@ layout: $(GDS)
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) layout/$*.py $@
+
+# Datasheet pictures of the drawn blocks, committed in doc/
+plots: $(GDS)
+	for gds in $(GDS); do $(KLAYOUT) layout/plot.py $$gds doc/$$(basename $$gds .gds).png || exit 1; done
 
 # ============================================================================
 # Trim controller's own benches in Icarus

@@ -331,7 +331,204 @@ The review found the following faults.
        signal's swing.
      - ``linearity`` at every corner.
 
-5 State of the covering runs
+5 Review of the first cut over corners and mismatch
+===================================================
+
+The first cut's sign-off run (schematic, five corners, 30 mismatch samples)
+and the plan's review of its amendments (findings A1 to A5) gave the cases
+below. K1 to K6 come from the run, A1 to A5 from the review, which worked by
+reading and numpy calculation on the plan's idealised chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - ``signoff run`` took 48 minutes on eight cores, about 6.4 core-hours,
+       most of it thirty trim samples of 9 minutes, 5.5 of them in the
+       search's transient.
+     - blocks every landing on two cores
+     - Noise held a clock period inside the search window, a 20 MHz search
+       clock, the decks with the controller at a reltol of 1e-3 first,
+       single trip sweeps of 0.1 mV over 9 fC either side, the operating
+       point by ``.nodeset`` (design notes 4.1 to 4.3).
+     - The processor time of each ``signoff run`` that ``.ci/run`` prints,
+       and the README's table.
+   * - K2
+     - A search deck fell back to a transient operating point (sample 25,
+       and ff_cold before), after which the controller never started, so
+       ``offset_trim_mc`` had 29 figures.
+     - blocks ``offset_trim_mc``
+     - The search and chain decks start from a ``.nodeset`` of an op-only
+       deck in the controller's reset state with DOUT low, and the threshold
+       is held 50 mV off until 0.5 us (design note 4.2).
+     - ``trim`` and ``chain`` at every corner and sample (a fallback stops
+       the run). Outside CI the search deck's operating point at three
+       supplies and temperatures for the 30 samples of seeds 1 and 2: no
+       fallback in 180.
+   * - K3
+     - Walk 8.95 ns at tt and 10.98 ns at ss_hot against 7 ns: the chain
+       alone 5.65 ns, the discriminator 3.29 ns at tt.
+     - blocks ``walk``
+     - Three attempts on the discriminator (design note 2.10) and two on the
+       shaping (1.7, 1.8). Open: walk and ENC trade along one line within
+       this architecture and power (1.8), and the discriminator keeps about
+       2 ns.
+     - ``walk`` at every corner on the extracted discriminator; listed in
+       ``signoff/pending``.
+   * - K4
+     - ENC 1637 e at ff_hot and 1634 e with low passives at 70 C, the short
+       RC rather than the transistors.
+     - blocks ``enc``
+     - Quieter bias lines and a degenerated top source (1.7). Select bits
+       worked out and not built, because they leave the chain near 1518 e at
+       the band's low end (1.11).
+     - ``enc`` at every corner and at the crossings; listed in
+       ``signoff/pending``.
+   * - K5
+     - A code held from 27 C and 1.20 V drifted to 1.00 fC, growing with the
+       code's distance from mid-scale.
+     - blocks ``offset_held_mc``
+     - The DAC's unit is a product of ratios of like devices (design note
+       2.14): the DAC part of the drift fell from 0.59 to 0.73 fC to at most
+       0.13 fC at the range's ends.
+     - ``trim`` (``offset_held_fc``) at every corner and sample.
+   * - K6
+     - VBL sat 5 mV from SO at mid code with no mismatch, about six codes of
+       the range.
+     - risks ``offset_trim_mc``
+     - The front end's own part was halved at every corner and R_B recentred
+       (design note 1.9). The spread over the corners stays about 2.2 mV.
+     - ``trim`` (``pre_offset_fc``) at every corner.
+   * - A1
+     - Shaping alone cannot meet walk and ENC at both passive ends, and select
+       bits set from R alone leave cmim's spread.
+     - blocks ``walk`` or ``enc``
+     - Select bits on C1, C2 and C3 with a ratiometric one-shot timer as the
+       production measurement were worked out and not built (1.11); both
+       rows stay open.
+     - ``walk`` and ``enc`` at every corner and at the crossings.
+   * - A2
+     - Noise held for a clock period hides re-triggering at DOUT's release,
+       where the tail crosses the release level at about 1.2 mV/us.
+     - blocks ``function`` in silicon
+     - Noise is held a period only inside the search window, with 5 ns steps
+       after it. A run of the release found second pulses on a narrow
+       mismatch sample (design note 2.12), and the one-shot re-arms only
+       after DOUT has been low for a set time (3.11).
+     - The project row ``retrigger`` (a seeded case of that sample at
+       ss_cold) and the release runs of design note 2.12.
+   * - A3
+     - The bench's current cut sets DOUT's time over threshold, and so the
+       datasheet's dead time.
+     - cosmetic
+     - The time over threshold is measured with the detector's current
+       uncut (``tot`` in ``benches/outside.toml``), and the ``chain`` bench
+       prints its cut (``tail_cut_us``).
+     - ``tot`` at tt outside CI, in the datasheet.
+   * - A4
+     - The DAC's step follows more than rppd, and the range fails at the
+       low-resistance corner with a spread of 4 fC sigma before trim.
+     - risks ``offset_trim_mc``
+     - The step is a product of like ratios (K5), the front end's spread
+       before trim is 1.8 fC sigma (design note 1.10), and the trim bench
+       prints its range and LSB in fC at each corner.
+     - ``trim`` (``range_fc``, ``lsb_fc``) at every corner,
+       ``offset_pre_spread`` over the samples.
+   * - A5
+     - The CI budget of the plan's section 5 came to about 250 core-minutes.
+     - blocks every landing on two cores
+     - Per-bench targets that add to 150 core-minutes (K1).
+     - The processor time that ``.ci/run`` prints.
+
+6 Review of amendment B
+=======================
+
+Amendment B changed the plan's trim DAC reference (B1), proposed passive
+select bits with a production measurement of R times C (B2) and a re-arm of
+the one-shot (B3). It was reviewed by one reviewer who had no part in it and
+got the specification and the plan alone, by hand and numpy calculation and
+small device decks of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1-1
+     - Each 1 um copy sits at another Vds than its diode, so the unit came
+       to 42 nA instead of 26 nA, moved 11% at each supply end and 1.59 times
+       over the corners.
+     - risks ``offset_trim_mc``, ``offset_held_mc``
+     - Each VBN copy is cascoded to its diode's level (design note 2.14). The
+       unit spans 26.0 to 28.5 nA over the corners and supply ends.
+     - ``trim`` (``offset_held_fc``, ``lsb_fc``) at every corner and sample.
+   * - B1-2
+     - The small reference devices give the whole full scale about 10% sigma
+       a die.
+     - risks ``offset_trim_mc``
+     - Four VBN copies feed the divider, 1.9% sigma in a DC deck of 10 seeds
+       (design note 2.15). The bias block's own VBN diode sets the rest.
+     - ``trim`` (``range_fc``) at every corner, ``offset_trim_mc``.
+   * - B1-3
+     - With the spread before trim at 4 fC sigma, no LSB in the window meets
+       both the range and the residual.
+     - blocks ``offset_trim_mc``
+     - LSB about 0.21 to 0.25 fC, and the spread before trim cut to 1.8 fC
+       sigma by the front end (design note 1.10).
+     - ``offset_trim_mc``, ``offset_pre_spread``, ``trim`` (``range_fc``).
+   * - B1-4
+     - At 0.4 uA in pref the reference alone needs 18 to 21 us to settle at
+       ss_cold.
+     - risks ``startup``
+     - pref carries 49 units, about 1.3 uA, and a weak pull-up removes the
+       chain's zero-current state.
+     - ``startup`` at every corner on the extracted DAC.
+   * - B2-1
+     - MOS switches at the chain's level have no headroom at ss_cold and
+       1.08 V, and a switch in Rf's path bends 100 fC.
+     - risks ``walk``, ``enc``, ``linearity``
+     - Rf and R3 stay fixed, and the worked design switches capacitors to
+       VSS or to the summing node (1.11). Not built.
+     - None yet: the select bits are not built.
+   * - B2-2
+     - Switching R3 alone moves the offset by about 0.4 fC, since it carries
+       the trim current.
+     - risks ``offset_trim_mc``
+     - R3 is not switched, and SEL is set before START in the worked design.
+     - None yet: the select bits are not built.
+   * - B2-3
+     - The one-shot's width holds no R, and a trip inverter adds -4 to +7% to
+       a timing, against a band of +-5%.
+     - risks ``walk``, ``enc``
+     - A ratiometric timer from one rppd divider, drawn like Rf (worked
+       design, 1.11). Not built.
+     - None yet: the select bits are not built.
+   * - B2-4
+     - A one-shot measurement in a run of its own for every deck adds about
+       67 core-minutes.
+     - risks the CI budget
+     - A 300 ns step inside each deck's own session (worked design). Not
+       built.
+     - None yet: the select bits are not built.
+   * - B3-1
+     - A re-arm of 100 ns cuts second pulses only from 8.3% to 5.2% of hits
+       in a numpy estimate; 500 ns gave 1.1% and 1 us none of 2000.
+     - risks ``function``
+     - The re-arm's length is set from that estimate and from the low times
+       of the second pulses found (34 to 444 ns), design note 3.11.
+     - ``retrigger`` at ss_cold; ``oneshot`` at every corner.
+
+7 State of the covering runs
 ============================
 
 The table gives what a sign-off run of the schematic in CI
