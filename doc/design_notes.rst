@@ -387,7 +387,9 @@ unique.
 An edge near the end of a pulse gave a short 39 ns pulse in one version and a
 merged 141 ns pulse in the next, because the capacitor was set again while
 half discharged. A discharge can now start only in a short window and then
-runs the whole of a longer one, followed by 5 ns of hold-off.
+runs the whole of a longer one. After the pulse the one-shot waits for its
+re-arm (note 3.11), so an edge at the pulse's end cannot join a second pulse
+onto the first.
 
 3.3 Missing controller image is silent
 --------------------------------------
@@ -472,6 +474,28 @@ operating point in its search with noopiter, so the row offset_trim_mc stays
 open until the search's operating point is made robust.
 
 
+3.11 Re-arm after DOUT's release
+--------------------------------
+
+The second pulses of note 2.12 came 34 to 444 ns after DOUT released. The
+one-shot's 5 ns hold-off became a re-arm timer: a node charged from VBP by a
+stack of four long pMOS (about 0.16 uA) onto 0.36 pF of cmim, emptied while
+DIN is held past the edge window and while a pulse runs. An edge arms the
+discharge latch only once DIN has been low, and the pulse over, for the
+re-arm time, and a refire inside it restarts the wait. No latch was added,
+so the operating point stays unique. The re-arm takes 1.06 us at tt, 1.28 us
+at ss_cold and 0.78 us at ff_hot, about 5% sigma over 8 mismatch seeds, which
+is 1.75 times the longest gap found at the fast corner. A 13 um capacitor
+first gave 0.56 us at ff_hot. An ideal-comparator estimate with SO's ss_cold
+spectrum gave second pulses after 10.9% of 500 fC hits at the 1.88 mV window
+with no re-arm, 0.12% at 0.78 us and 0.03% at 1 us (4,000 hits each, an
+upper bound, because the transistors respond more slowly). The two failing
+seeded cases and five more gave one OUT pulse each. The dead time after a
+hit is DOUT's time over threshold plus the re-arm time. A DIN glitch shorter
+than about 2 ns during the wait does not restart it: resetting the timer
+from the edge window's first stage instead broke the operating point of the
+release decks.
+
 4 Sign-off runs
 ===============
 
@@ -528,3 +552,63 @@ used only by decks whose pins equal it (the searches, the chain and the gain
 decks). A coarse sweep followed by a fine one that started at the crossing
 failed the same way at code 63, so each trip point is one sweep from the
 quiet side in 0.1 mV steps.
+
+5 Crossings outside CI
+======================
+
+5.1 Passives against transistors
+--------------------------------
+
+Each block's shortest bench ran once on the schematic, with the extracted
+discriminator and DAC, at four crossings of ``benches/outside.toml``
+(``make crossings``): ss transistors with low passives (rppd and cmim at
+their best-case ends) at 1.08 V and 70 C and at 1.32 V and -10 C, and ff
+transistors with high passives at the same two points. The slow and cold
+corner and the fast, hot and low-supply corner are in every sign-off run.
+The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - ENC
+     - Walk
+     - Tail
+     - One-shot
+     - Start-up
+     - Held offset
+   * - ss, low RC, 1.08 V, 70 C
+     - 1650 e
+     - 8.07 ns
+     - 8.32%
+     - 62.2 ns
+     - 6.4 us
+     - 0.22 fC
+   * - ss, low RC, 1.32 V, -10 C
+     - 1420 e
+     - 6.91 ns
+     - 7.23%
+     - 70.1 ns
+     - 6.1 us
+     - 0.16 fC
+   * - ff, high RC, 1.08 V, 70 C
+     - 1307 e
+     - 8.95 ns
+     - 7.66%
+     - 65.9 ns
+     - 8.1 us
+     - 0.25 fC
+   * - ff, high RC, 1.32 V, -10 C
+     - 1118 e
+     - 7.86 ns
+     - 6.36%
+     - 74.3 ns
+     - 7.9 us
+     - 0.24 fC
+
+No block stopped working. ENC misses at ss with low RC and 70 C, as at
+ff_hot, and walk misses at three of the four, worst with high RC at 70 C.
+Both rows are open in ``signoff/pending``. Tail, one-shot width, start-up and
+the trimmed and held offsets hold at every crossing, the offset after trim
+within 0.025 fC.

@@ -90,21 +90,30 @@ XMB1P     qbp     dis     VDD     VDD   sg13_lv_pmos w=2u   l=0.13u      as=0.68
 XMB2P     qb      q       qbp     VDD   sg13_lv_pmos w=2u   l=0.13u      as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
-* Hold-off after a pulse
+* Re-arm after DIN has been low
 * ----------------------------------------------------------------------------
 
-* Ready again about 5 ns after the output latch has reset, so that an edge
-* at the end of a pulse cannot join a second pulse onto the first.
-XMK1N     qd1     q       VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMK1P     qd1     q       VDD     VDD   sg13_lv_pmos w=1u   l=0.13u      as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMK2N     qdel    qd1     ksink   VSS   sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMK2P     qdel    qd1     VDD     VDD   sg13_lv_pmos w=1u   l=0.13u      as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMKS      ksink   VBN     VSS     VSS   sg13_lv_nmos w=2u   l=1u         as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ unit sink
-XMKC      VSS     qdel    VSS     VSS   sg13_lv_nmos w=3u   l=1u         as=1.02p  ad=1.02p  ps=6.68u pd=6.68u  $ gate as delay capacitor
+* Armed again only once DIN has been low, and the pulse over, for about
+* 1 us, because noise on a slow ion tail can release DIN and raise it again
+* some hundreds of ns later. The starved stack charges rearm from ground to
+* the trip inverter's threshold. Idle, rearm sits at VDD, so no latch holds
+* this state.
+XMRS1     rs1     VBP     VDD     VDD   sg13_lv_pmos w=0.5u l=1u         as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ stack of four, about 1/32 of a unit
+XMRS2     rs2     VBP     rs1     VDD   sg13_lv_pmos w=0.5u l=1u         as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRS3     rs3     VBP     rs2     VDD   sg13_lv_pmos w=0.5u l=1u         as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRS4     rearm   VBP     rs3     VDD   sg13_lv_pmos w=0.5u l=1u         as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRD      rearm   dly3    VSS     VSS   sg13_lv_nmos w=1u   l=0.13u      as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ resets rearm a few ns into DIN
+XMRQ      rearm   q       VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XCR       rearm   VSS     cap_cmim w=15.5u l=15.5u
+
+* long trip inverter, little crossbar current on the slow ramp
+XMRT1N    waiting rearm   VSS     VSS   sg13_lv_nmos w=0.5u l=0.5u       as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRT1P    waiting rearm   VDD     VDD   sg13_lv_pmos w=1u   l=0.5u       as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
 XMK3N     ready   q       VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMK4N     ready   qdel    VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMK4N     ready   waiting VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMK3P     kp      q       VDD     VDD   sg13_lv_pmos w=2u   l=0.13u      as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMK4P     ready   qdel    kp      VDD   sg13_lv_pmos w=2u   l=0.13u      as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMK4P     ready   waiting kp      VDD   sg13_lv_pmos w=2u   l=0.13u      as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMK5N     readyb  ready   VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMK5P     readyb  ready   VDD     VDD   sg13_lv_pmos w=1u   l=0.13u      as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
@@ -129,6 +138,7 @@ Cwdis     dis     VSS     5f   $ estimate
 Cwq       q       VSS     3f   $ estimate
 Cwqb      qb      VSS     5f   $ estimate
 Cwreset   reset   VSS     3f   $ estimate
+Cwrearm   rearm   VSS     5f   $ estimate
 Cwo2      o2      VSS     10f  $ estimate
 
 .ends oneshot

@@ -361,3 +361,44 @@ def test_disc_post_refuses_a_garbled_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert disc_post.main() == 1
+
+
+# ============================================================================
+# Release bench
+# ============================================================================
+
+def write_out_din(path, out_edges, din_edges, vdd=1.08, stop=1.2e-6, step=1e-9):
+    """A wrdata file of OUT and DIN, each high between its pairs of edges."""
+    lines = []
+    for index in range(int(stop / step)):
+        time = index * step
+        out = vdd if any(rise <= time < fall for rise, fall in out_edges) else 0.0
+        din = vdd if any(rise <= time < fall for rise, fall in din_edges) else 0.0
+        lines.append(f"{time:.6e} {out:.6e} {time:.6e} {din:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_retrigger_counts_one_pulse_for_a_refire(tmp_path):
+    import retrigger_post
+    write_out_din(tmp_path / "retrigger.txt", [(0.1e-6, 0.17e-6)], [(0.1e-6, 0.3e-6), (0.39e-6, 0.5e-6)])
+    assert retrigger_post.count(tmp_path) == 1
+
+
+def test_retrigger_counts_a_second_pulse(tmp_path):
+    import retrigger_post
+    write_out_din(tmp_path / "retrigger.txt", [(0.1e-6, 0.17e-6), (0.39e-6, 0.46e-6)],
+                  [(0.1e-6, 0.3e-6), (0.39e-6, 0.5e-6)])
+    assert retrigger_post.count(tmp_path) == 2
+
+
+def test_retrigger_refuses_a_record_without_its_refire(tmp_path):
+    import retrigger_post
+    write_out_din(tmp_path / "retrigger.txt", [(0.1e-6, 0.17e-6)], [(0.1e-6, 0.5e-6)])
+    with pytest.raises(measure.MeasureError):
+        retrigger_post.count(tmp_path)
+
+
+def test_retrigger_refuses_a_missing_file(tmp_path, monkeypatch):
+    import retrigger_post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert retrigger_post.main(["retrigger_post.py"]) == 1
