@@ -77,7 +77,33 @@ The macro has the pins in the following table.
 In normal operation HYST is high and the trim code holds the value that the
 search found. A hit larger than the threshold gives one DOUT pulse and one OUT
 pulse. The one-shot is edge-triggered and cannot retrigger while OUT is high,
-so its width does not depend on how long DOUT stays high.
+so its width does not depend on how long DOUT stays high. It re-arms only
+after DOUT has been low, and its pulse over, for about 1 us (0.78 us at
+ff_hot to 1.28 us at ss_cold), so noise that releases DOUT on the slow ion
+tail and fires it again gives no second OUT pulse. The dead time after a hit
+is DOUT's time over threshold plus that re-arm time.
+
+DOUT's time over a 2 fC threshold follows the ion tail. With the detector's
+current never cut, the ``tot`` run of ``benches/outside.toml`` (schematic,
+tt, outside CI) gave the times in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Charge
+     - Time over threshold
+   * - 5 fC
+     - 0.06 us
+   * - 20 fC
+     - 0.32 us
+   * - 100 fC
+     - 1.66 us
+   * - 500 fC
+     - 8.27 us
+
+The ``chain`` bench cuts the detector's current after 2.9 us and prints the
+cut.
 
 3.2 Trim search
 ---------------
@@ -89,8 +115,10 @@ HYST_EN low and loads 100000. Each step sets its bit, waits a settling window
 of 4 clock cycles, and counts over 16 clock samples how often the synchronised
 DOUT is high. The bit is kept when DOUT was high in at least 8 of the 16
 samples. The search ends after 96 sampling cycles plus six settling windows,
-120 clock cycles in all (12 us at 10 MHz), when BUSY falls and HYST_EN returns
-high.
+120 clock cycles in all, when BUSY falls and HYST_EN returns high. The
+benches clock it at 20 MHz (6 us), where a code step of the DAC settles
+inside its 4-cycle window. The threshold must be set to its working value as
+BUSY falls, because at zero with hysteresis on, noise fires DOUT at random.
 
 After power-up the 470 pF coupling capacitor recharges through the 10 Mohm HV
 feed with a time constant of 4.8 ms, so the baseline drifts by a few
