@@ -98,10 +98,11 @@ signoff: build
 cost:
 	@echo "---- processor time of signoff run ----"
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  awk -v name=$$name '{ printf "%-10s %6.1f core-minutes, %5.1f minutes\n", name, ($$1 + $$2) / 60, $$3 / 60 }' \
-	    $(BUILD)/cost/$$name.txt || exit 1; \
+	  tail -n 1 $(BUILD)/cost/$$name.txt | \
+	    awk -v name=$$name '{ printf "%-10s %6.1f core-minutes, %5.1f minutes\n", name, ($$1 + $$2) / 60, $$3 / 60 }' \
+	    || exit 1; \
 	done; \
-	cat $(CONFIGS:signoff/%.toml=$(BUILD)/cost/%.txt) | \
+	for file in $(CONFIGS:signoff/%.toml=$(BUILD)/cost/%.txt); do tail -n 1 $$file; done | \
 	  awk '{ total += $$1 + $$2 } END { printf "all        %6.1f core-minutes\n", total / 60 }'
 
 pending:

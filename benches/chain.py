@@ -20,7 +20,7 @@ def main():
     folder = Path(spicerun.environment("SIGNOFF_DIR"))
     header = spicerun.corner_header()
 
-    gain, _, noise = trimrun.gain_and_noise(folder, header)
+    gain, noise = trimrun.gain_and_noise(folder, header)
     vth = THRESHOLD_FC * gain
 
     # The threshold is set as the search ends. Held at zero with hysteresis

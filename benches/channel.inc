@@ -26,14 +26,14 @@ Rth      thr_n    thr      100
 
 * Seeded Gaussian steps stand in for the channel's noise, which devices do
 * not make in a transient. A run with the controller steps once a clock
-* period from vote_at, on the sampling edge, until white_at, and every 5 ns
-* after it. Kept out of quiet runs because every step is a breakpoint.
+* period from vote_at, on the sampling edge, until white_at, and every 10 ns
+* after it, which holds the noise to about the bandwidth at SO. Kept out of quiet runs because every step is a breakpoint.
 * ngspice reads the lines of both branches, so the noise parameters get
 * defaults here, and a deck's own .param after this file overrides them.
 .param vote_period=50n vote_at=0 white_at=0
 .if (noise_rms > 0)
 Vvote    nvote    0        dc 0 trrandom(2 {vote_period} {vote_at} {noise_rms} 0)
-Vwhite   nwhite   0        dc 0 trrandom(2 5n {white_at} {noise_rms} 0)
+Vwhite   nwhite   0        dc 0 trrandom(2 10n {white_at} {noise_rms} 0)
 Vgate    ngate    0        pwl(0 1 {white_at} 1 {white_at + 0.1n} 0)
 Bnoise   thr_src  thr_n    v = v(nvote) * v(ngate) + v(nwhite)
 .else

@@ -14,6 +14,8 @@ import trimrun  # noqa: E402
 MID_CODE = 32
 END_CODES = (0, 63)
 RANGE_SPAN = 0.08
+# the offset before trim and the hysteresis window are reported, not bound
+REPORT_STEP = 2e-4
 RANGE_STEP = 5e-4
 
 # Production trim runs at room temperature and nominal supply
@@ -32,8 +34,10 @@ def held_offsets(folder, points, code):
     offsets = []
     for index, (header, gain) in enumerate(points):
         if gain is None:
-            gain = trimrun.gain_and_noise(folder, header, name=f"held{index}_gain", noise=False)
-        fire = trimrun.trip_points(folder, header, code, 0, f"held{index}", release=False)
+            gain, fire = trimrun.held_trip(folder, header, code, f"held{index}")
+        else:
+            fire = trimrun.trip_points(folder, header, code, 0, f"held{index}", release=False,
+                                       span=trimrun.TRIMMED_SPAN)
         offsets.append(abs(fire) / gain)
     return offsets
 
@@ -45,17 +49,19 @@ def main():
     temp = float(spicerun.environment("SIGNOFF_TEMP"))
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    gain, noise_so, noise_pair = trimrun.gain_and_noise(folder, header)
+    gain, noise_pair = trimrun.gain_and_noise(folder, header)
     to_fc = 1.0 / gain
 
     # before trim: mid code, hysteresis off
-    fire = trimrun.trip_points(folder, header, MID_CODE, 0, "pre", release=False)
+    fire = trimrun.trip_points(folder, header, MID_CODE, 0, "pre", release=False, step=REPORT_STEP)
 
     code = trimrun.search(folder, header, noise_pair)
 
     # after trim: the found code, hysteresis off, then on
-    fire_off = trimrun.trip_points(folder, header, code, 0, "post", release=False)
-    fire_on, release_on = trimrun.trip_points(folder, header, code, 1, "hyst")
+    fire_off = trimrun.trip_points(folder, header, code, 0, "post", release=False,
+                                   span=trimrun.TRIMMED_SPAN)
+    fire_on, release_on = trimrun.trip_points(folder, header, code, 1, "hyst",
+                                              span=trimrun.TRIMMED_SPAN, step=REPORT_STEP)
     offset = abs(fire_off) * to_fc
 
     # code found at room temperature, held at the corner or the range's ends
@@ -80,7 +86,6 @@ def main():
 
     figures = {
         "gain_mv_fc": gain * 1e3,
-        "noise_so_uv": noise_so * 1e6,
         "noise_pair_uv": noise_pair * 1e6,
         "code": code,
         "pre_offset_fc": fire * to_fc,

@@ -13,20 +13,21 @@ ROOT = spicerun.ROOT
 HIT_START = 50e-9
 Q_GAIN = 10e-15
 
-# Trip points: one sweep from the quiet side over the span, 9 fC either side
-# of the baseline, five sigma of the spread before trim. A coarse sweep
+# Trip points: one sweep from the quiet side over the span. A coarse sweep
 # followed by a fine one started at the crossing needed a fresh operating
 # point there, which at some codes and thresholds fell back to a transient
-# one and failed.
+# one and failed. The span holds 9 fC either side of the baseline, five sigma
+# of the spread before trim, and the trips of a found or held code 4.5 fC.
 TRIP_SPAN = 0.02
+TRIMMED_SPAN = 0.01
 TRIP_STEP = 1e-4
 
 # Search timing at 20 MHz
 CLOCK_PERIOD = 50e-9
-RESET_END = 0.5e-6
-START_AT = 1.0e-6
+RESET_END = 0.4e-6
+START_AT = 0.7e-6
 BUSY_CYCLES = 6 * (4 + 16)
-SEARCH_CYCLES = BUSY_CYCLES + 10
+SEARCH_CYCLES = BUSY_CYCLES + 4
 
 # The decks with the controller run first at a reltol of 1e-3, which took
 # half the time of the configuration's 1e-4, and their code is checked by the
@@ -47,7 +48,7 @@ SEARCH_NODES = ["search", "dout", "vdd", "half"] + [f"trim{bit}" for bit in rang
 # Before a search the threshold sits this far below the baseline, where
 # DOUT is low and the latch has one state, until IDLE_END
 QUIET_VTH = 50e-3
-IDLE_END = 0.5e-6
+IDLE_END = 0.4e-6
 
 # Operating point: option sets tried in turn on a deck with static pins
 OP_OPTIONS = ("", ".options gminsteps=1")
@@ -71,7 +72,7 @@ def noise_params(rms, white_at=1.0):
     Inside the search window the noise steps once a clock period, on the
     sampling edge, so each of the controller's samples sees its own draw
     while it settles for a whole period. From white_at on it steps every
-    5 ns, close to the channel's own spectrum.
+    10 ns, close to the channel's own spectrum.
     """
     return (f"noise_rms={rms:g} vote_period={CLOCK_PERIOD:g} "
             f"vote_at={CLOCK_PERIOD / 2:g} white_at={white_at:g}")
@@ -182,20 +183,34 @@ def operating_point(folder, header):
     return _nodesets[header]
 
 
-def gain_and_noise(folder, header, name="gain", noise=True):
-    """Charge gain at SO (V/fC) from a 10 fC hit, and the integrated noise (V rms).
+def run_static(folder, name, title, body, header):
+    """Run a deck with static pins, trying the option sets of OP_OPTIONS in turn.
 
-    The noise is taken at SO, for the ENC, and between the pair's gates TA and
-    TB, where the discriminator decides and the trim resistors add their own.
+    The extracted DAC and the one-shot's stacks made a DC sweep's first point
+    fail its operating point at one sample and a corner, where the configured
+    stepping and the transient fallback both failed. A run that errs or falls
+    back to a transient point is run again with the next option set, and the
+    log says so.
     """
-    analyses = [
-        "noise v(xch.so,vbl) inoise dec 20 1k 10G",
-        "setplot noise1",
-        f"wrdata {name}_noise_so.txt onoise_spectrum",
-        "noise v(xch.ta,xch.tb) inoise dec 20 1k 10G",
-        "setplot noise3",
-        f"wrdata {name}_noise_pair.txt onoise_spectrum",
-    ] if noise else []
+    failures = []
+    for options in OP_OPTIONS:
+        text = spicerun.deck(title, (options + "\n" if options else "") + body, header)
+        try:
+            log = spicerun.run(folder, name, text)
+        except spicerun.SpiceError as error:
+            failures.append(str(error))
+        else:
+            if "transient op started" not in log.lower():
+                return log
+            failures.append(f"{name}: transient operating point")
+        print(f"{failures[-1]}; run again with the next options", file=sys.stderr)
+    raise spicerun.SpiceError("; ".join(failures))
+
+
+def gain_and_noise(folder, header, name="gain"):
+    """Charge gain at SO (V/fC) from a 10 fC hit, and the noise between the
+    pair's gates TA and TB (V rms), where the discriminator decides and the
+    trim resistors add their own."""
     body = "\n".join([
         operating_point(folder, header),
         ".param noise_rms=0 vth=5m vth_at=0",
@@ -204,21 +219,45 @@ def gain_and_noise(folder, header, name="gain", noise=True):
         f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
         "Inoise tube  0  dc 0 ac 1",
         ".control",
-        "tran 0.1n 450n 0 0.5n",
+        "tran 0.1n 200n 0 0.5n",
         f"wrdata {name}.txt v(xch.so) v(vbl)",
-        *analyses,
+        "noise v(xch.ta,xch.tb) inoise dec 20 1k 10G",
+        "setplot noise1",
+        f"wrdata {name}_noise_pair.txt onoise_spectrum",
         ".endc",
     ])
     spicerun.run(folder, name, spicerun.deck("gain and noise", body, header))
     time, (v_so, v_vbl) = measure.read_wrdata(Path(folder) / f"{name}.txt", 2)
     gain = measure.charge_gain_mv_fc(time, v_so, v_vbl, HIT_START, Q_GAIN) * 1e-3
-    if not noise:
-        return gain
-    rms = []
-    for part in ("so", "pair"):
-        frequency, (density,) = measure.read_wrdata(Path(folder) / f"{name}_noise_{part}.txt", 1)
-        rms.append(measure.noise_rms(frequency, density))
-    return gain, rms[0], rms[1]
+    frequency, (density,) = measure.read_wrdata(Path(folder) / f"{name}_noise_pair.txt", 1)
+    return gain, measure.noise_rms(frequency, density)
+
+
+def held_trip(folder, header, code, name):
+    """Charge gain (V/fC) and firing trip (V) of a held code, in one deck.
+
+    The gain comes from a 10 fC hit with the threshold 5 mV off, and the trip
+    from a sweep of the threshold with hysteresis off, as trip_points does.
+    """
+    body = "\n".join([
+        ".param noise_rms=0 vth=5m vth_at=0",
+        static_pins(code, 0),
+        "Vsup   vdd   0  {vdd}",
+        "Vhalf  half  0  {vdd/2}",
+        f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
+        ".save v(xch.so) v(vbl) v(dout) v(half)",
+        ".control",
+        "tran 0.1n 200n 0 0.5n",
+        f"wrdata {name}_gain.txt v(xch.so) v(vbl)",
+        f"dc vth {TRIMMED_SPAN:g} {-TRIMMED_SPAN:g} {-TRIP_STEP:g}",
+        "meas dc fire find v-sweep when v(dout)=v(half) cross=1",
+        f"echo \"fire = $&fire\" > {name}.txt",
+        ".endc",
+    ])
+    run_static(folder, name, f"held code {code}", body, header)
+    time, (v_so, v_vbl) = measure.read_wrdata(Path(folder) / f"{name}_gain.txt", 2)
+    gain = measure.charge_gain_mv_fc(time, v_so, v_vbl, HIT_START, Q_GAIN) * 1e-3
+    return gain, measure.read_figures(Path(folder) / f"{name}.txt")["fire"]
 
 
 def trip_points(folder, header, code, hyst, name, release=True, span=TRIP_SPAN, step=TRIP_STEP):
@@ -251,7 +290,7 @@ def trip_points(folder, header, code, hyst, name, release=True, span=TRIP_SPAN, 
         *lines,
         ".endc",
     ])
-    spicerun.run(folder, name, spicerun.deck(f"trip points at code {code}", body, header))
+    run_static(folder, name, f"trip points at code {code}", body, header)
     figures = measure.read_figures(Path(folder) / f"{name}.txt")
     if not release:
         return figures["fire"]
@@ -271,7 +310,7 @@ def stage_logic(folder, start_at=START_AT):
 def search(folder, header, noise, name="search"):
     """Run the trim search through the controller and return the code it leaves."""
     stage_logic(folder)
-    stop = search_end() + 0.5e-6
+    stop = search_end() + 0.2e-6
     bits = [f"trim{bit}" for bit in range(5, -1, -1)]
     body = "\n".join([
         operating_point(folder, header),

@@ -84,8 +84,9 @@ tail and fires it again gives no second OUT pulse. The dead time after a hit
 is DOUT's time over threshold plus that re-arm time.
 
 DOUT's time over a 2 fC threshold follows the ion tail. With the detector's
-current never cut, the ``tot`` run of ``benches/outside.toml`` (schematic,
-tt, outside CI) gave the times in the following table.
+current never cut, the ``tot`` run of ``benches/outside.toml`` (extracted
+discriminator and DAC, schematic elsewhere, tt, outside CI) gave the times in
+the following table.
 
 .. list-table::
    :header-rows: 1

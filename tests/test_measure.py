@@ -258,7 +258,9 @@ def test_post_refuses_an_unknown_bench():
 # Trim code
 # ============================================================================
 
-def search_figures(bits, start=1.05e-6, end=13.05e-6):
+def search_figures(bits, start=None, end=None):
+    start = trimrun.START_AT + trimrun.CLOCK_PERIOD / 2 if start is None else start
+    end = start + trimrun.BUSY_CYCLES * trimrun.CLOCK_PERIOD if end is None else end
     figures = {"busy_start": start, "busy_end": end, "vdd": 1.2}
     for bit, value in zip(range(5, -1, -1), bits):
         figures[f"trim{bit}"] = 1.2 * value
