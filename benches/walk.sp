@@ -13,7 +13,10 @@ Vhalf    half  0     {vdd/2}
 Xhit     tube  0     hit q={charge} td=50n
 
 .save v(dout) v(half) v(out) v(vbl) v(xch.so)
-.options method=gear reltol=1e-4
+* Dynamic gmin stepping: at ss_cold, with the extracted discriminator and DAC,
+* the configured spice3 stepping, source stepping and the transient fallback
+* all failed the operating point of the gain run.
+.options method=gear reltol=1e-4 gminsteps=1
 .control
 
 * trip point at idle, approached from the quiet side

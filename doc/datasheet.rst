@@ -129,10 +129,12 @@ voltage are up, or the drift is trimmed into the code.
 4 Characteristics
 =================
 
-The figures below come from a sign-off run of the schematic in CI
-(``signoff run signoff/bhidra.toml``), with no layout drawn. The limits are
-the specification's. The worst column gives the worst of the five corners tt,
-ss_hot, ss_cold, ff_hot and ff_cold, and rows marked open are not yet met.
+The figures below come from ``make signoff`` on this revision, the sign-off
+run that CI repeats, with the discriminator and the trim DAC extracted from
+their layouts and the other blocks as schematics. The limits are the
+specification's. The worst column gives the worst of the five corners tt,
+ss_hot, ss_cold, ff_hot and ff_cold, or of the 30 mismatch samples, and rows
+marked open are not yet met.
 
 .. list-table::
    :header-rows: 1
@@ -145,66 +147,84 @@ ss_hot, ss_cold, ff_hot and ff_cold, and rows marked open are not yet met.
      - Status
    * - ENC at 10 pF
      - 1500 e max
-     - 1348 e
-     - 1637 e (ff_hot)
+     - 1345 e
+     - 1657 e (ff_hot)
      - open
    * - Charge gain at SO
      -
-     - 2.00 mV/fC
-     - 1.83 mV/fC (ff_hot)
+     - 2.20 mV/fC
+     - 1.98 mV/fC (ff_hot)
      -
    * - Walk, 5 to 500 fC at 2 fC
      - 7 ns max
-     - 8.94 ns
-     - 10.98 ns (ss_hot)
+     - 7.86 ns
+     - 9.30 ns (ss_hot)
      - open
    * - Tail 100 ns after 100 fC
      - 10% max
-     - 5.95%
-     - 7.46% (ff_hot)
+     - 7.18%
+     - 8.35% (ff_hot)
      - met
    * - Linearity, 100 fC against 10 fC
      - 5% max
-     - 0.96%
-     - 1.61% (ff_cold)
+     - 0.19%
+     - 2.78% (ss_hot)
      - met
    * - One-shot width into 2 pF
      - 50 to 90 ns
-     - 68.8 ns
-     - 55.1 ns (ff_hot)
+     - 68.5 ns
+     - 54.9 ns (ff_hot)
      - met
    * - Supply power, idle
      - 2.0 mW max at tt
-     - 1.84 mW
+     - 1.86 mW
      -
      - met
    * - Offset after trim, hysteresis off
      - 0.5 fC max
-     - 0.03 fC
-     - 0.20 fC (27 of 30 samples)
-     - met where run
+     - 0.07 fC
+     - 0.43 fC (30 samples)
+     - met
    * - Offset of a code held from 27 C and 1.20 V
      - 0.5 fC max
-     - 0.03 fC
-     - 1.00 fC (27 of 30 samples)
+     - 0.07 fC
+     - 0.60 fC (30 samples)
      - open
+   * - Offset before trim
+     -
+     -
+     - 1.87 fC sigma (30 samples)
+     -
    * - Hysteresis width after trim
      -
-     - 1.27 fC
-     - 0.60 to 1.88 fC (samples)
+     - 1.37 fC
+     - 0.92 to 1.73 fC (corners and samples)
      -
    * - Start-up settling after the supply ramp
      - 20 us max
-     - 10.9 us
-     - 12.1 us (ss_hot)
+     - 7.0 us
+     - 8.6 us (ss_cold)
      - met
    * - Phase margin of the preamplifier and pole-zero loops
      - 45 deg min
      -
-     - 106.8 deg (ss_cold)
+     - 104.0 deg (ff_cold)
      - met
 
-The trim step is about 0.4 fC at the input (0.8 mV at SO), and the six-bit
-range covers about -12.6 to +12.6 fC around mid-scale. The mismatch samples
-needed codes 9 to 49.
+The trim step is 0.23 to 0.25 fC at the input over the corners, and the
+six-bit range covers 14.3 to 15.9 fC. The mismatch samples needed codes 20
+to 46.
+
+5 Drawn blocks
+==============
+
+The discriminator and the trim DAC are drawn, as the figures below show.
+
+.. figure:: disc.png
+
+   Discriminator, 6,949 um2, input pair as a common-centroid quad.
+
+.. figure:: trimdac.png
+
+   Trim DAC, 28,057 um2, units and reference in one dummied array.
 

@@ -612,3 +612,13 @@ ff_hot, and walk misses at three of the four, worst with high RC at 70 C.
 Both rows are open in ``signoff/pending``. Tail, one-shot width, start-up and
 the trimmed and held offsets hold at every crossing, the offset after trim
 within 0.025 fC.
+
+4.4 Walk deck without an operating point at ss_cold
+---------------------------------------------------
+
+With the extracted discriminator and DAC in the channel, the ``walk`` deck at
+ss_cold lost the operating point of its gain run: the spice3 gmin stepping,
+source stepping and the transient fallback all failed, and one node of the
+one-shot read NaN. The deck now uses dynamic gmin stepping, with which
+ss_cold gave 6.86 ns and the other four corners the same walk as before to
+the last digit (``signoff sim`` of the walk bench at each corner).

@@ -531,10 +531,11 @@ small device decks of the kit's models.
 7 State of the covering runs
 ============================
 
-The table gives what a sign-off run of the schematic in CI
-(``signoff run signoff/bhidra.toml``, five corners and 30 mismatch samples)
-showed for each finding. Three samples stopped there before the trim bench
-gave a figure (design note 3.9).
+The table gives what ``make signoff`` on this revision showed for each
+finding (``signoff run`` of the channel at five corners and 30 mismatch
+samples, with the extracted discriminator and DAC and the other blocks as
+schematics, and of the two drawn blocks alone). The walk figures come from the
+same deck with dynamic gmin stepping (design note 4.4).
 
 .. list-table::
    :header-rows: 1
@@ -544,23 +545,34 @@ gave a figure (design note 3.9).
      - Run and result
    * - R1, R2
      - ``chain``: three pulses for 1, 5, 100 and 500 fC at every corner.
-       ``oneshot``: one pulse of 55 to 78 ns for a 1 us DIN and for a DIN
-       with a 30 ns dropout at every corner.
-   * - R3
-     - ``enc``: 1166 to 1637 e, missed at ff_hot only (S2), listed.
-   * - R4
-     - ``walk``: 7.5 to 11.0 ns, missed at every corner, listed.
+       ``oneshot``: one pulse of 54.9 to 77.6 ns for a 1 us DIN and for a
+       DIN with a 30 ns dropout at every corner.
+   * - R3, K4, A1
+     - ``enc``: 1148 to 1657 e, missed at ff_hot, and 1650 e at the crossing
+       of ss transistors and low passives at 70 C; listed.
+   * - R4, K3
+     - ``walk``: 6.79 to 9.30 ns, met at ss_cold and ff_cold only; listed.
    * - R5, R9
-     - ``linearity``: 0.37 to 1.61%, met at every corner with ff_hot in.
-   * - R6 to R8
-     - ``trim``: residual at most 0.16 fC at the corners and 0.20 fC over
-       27 samples. The logic bench's rounding case (0.9 of a code ends on
-       the upper code) passes.
-   * - R10
-     - ``startup``: 9.7 to 12.1 us with DOUT low. The logic's reset bench
+     - ``linearity``: 0.19 to 2.78%, met at every corner.
+   * - R6 to R8, K2, A4, B1-1 to B1-3
+     - ``trim``: residual at most 0.16 fC at the corners and 0.43 fC over all
+       30 samples, every one of which reached its operating point. Range
+       14.3 to 15.9 fC and LSB 0.23 to 0.25 fC at the corners; spread before
+       trim 1.87 fC sigma. The logic bench's rounding case passes.
+   * - K5, K6
+     - ``trim`` (``offset_held_fc``): at most 0.43 fC at four corners, 0.56 fC
+       at ss_cold and 0.60 fC on the worst of 30 samples; listed.
+   * - R10, B1-4
+     - ``startup``: 5.6 to 8.6 us with DOUT low. The logic's reset bench
        passes.
-   * - R11
-     - Run times in the README. The checks took 48 minutes on eight cores,
-       over the 30-minute aim.
+   * - R11, K1, A5
+     - 139.8 core-minutes of ``signoff run`` over the three configurations,
+       18.8 minutes on eight cores for the channel.
    * - R12
-     - ``power``: 1.84 mW at tt.
+     - ``power``: 1.86 mW at tt.
+   * - A2, B3-1
+     - ``retrigger``: one OUT pulse at ss_cold for the recorded release that
+       fires DOUT again.
+   * - A3
+     - ``tot`` outside CI: 0.06 to 8.27 us over 5 to 500 fC at tt, in the
+       datasheet.

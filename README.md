@@ -17,71 +17,98 @@ The figure that matters most is threshold uniformity after trim.
 
 ## 1 Results
 
-The table gives every row of the specification for this first cut, from `signoff run signoff/bhidra.toml` in
-CI on a clean clone, on the schematic (no layout is drawn yet), at the typical corner and at the worst of the
-five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold). Rows not met stand in `signoff/pending`.
+The table gives every row of the specification and the project's own rows, from `make signoff` on this
+revision (`signoff run` over `signoff/bhidra.toml`, `signoff/disc.toml` and `signoff/trimdac.toml`), the run
+that `.ci/run` repeats. The channel's rows run on the extracted discriminator and trim DAC, whose layouts are
+drawn, and on the schematic of every other block. The worst column gives the worst of the five corners (tt,
+ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| ENC at 10 pF | at most 1500 e | 1348 e | 1637 e (ff_hot) | missed at ff_hot, pending |
-| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 8.94 ns | 10.98 ns (ss_hot) | missed, pending |
-| Tail 100 ns after 100 fC | at most 10% | 5.95% | 7.46% (ff_hot) | met |
-| Linearity, 100 fC against 10 fC | at most 5% | 0.96% | 1.61% (ff_cold) | met |
-| One-shot width into 2 pF | 50 to 90 ns | 68.8 ns | 55.1 ns (ff_hot), 77.7 ns (ss_cold) | met |
-| Supply power | at most 2.0 mW at tt | 1.84 mW | | met |
-| Offset after trim, hysteresis off | at most 0.5 fC | 0.03 fC | 0.16 fC (ss_hot) | met |
-| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.20 fC (27 samples) | see below |
-| Offset of a code held from 27 C, 1.20 V | at most 0.5 fC (project row) | 0.03 fC | 0.30 fC (ss_cold) | met |
-| Same, 30 samples at the supply and temperature ends | at most 0.5 fC (project row) | | 1.00 fC (27 samples) | missed, pending |
+| ENC at 10 pF | at most 1500 e | 1345 e | 1657 e (ff_hot) | missed at ff_hot, pending |
+| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 7.86 ns | 9.30 ns (ss_hot) | missed, pending |
+| Tail 100 ns after 100 fC | at most 10% | 7.18% | 8.35% (ff_hot) | met |
+| Linearity, 100 fC against 10 fC | at most 5% | 0.19% | 2.78% (ss_hot) | met |
+| One-shot width into 2 pF | 50 to 90 ns | 68.5 ns | 54.9 ns (ff_hot), 77.6 ns (ss_cold) | met |
+| Supply power | at most 2.0 mW at tt | 1.86 mW | | met |
+| Offset after trim, hysteresis off | at most 0.5 fC | 0.07 fC | 0.16 fC (ff_cold) | met |
+| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.43 fC (sample 28) | met |
+| Offset before trim, 30 samples (reported) | | | 1.87 fC sigma | |
+| Hysteresis midpoint after trim, 30 samples (reported) | | | -1.20 to +0.78 fC (3 sigma) | |
+| Offset of a code held from 27 C, 1.20 V (project row) | at most 0.5 fC | 0.07 fC | 0.56 fC (ss_cold) | missed at ss_cold, pending |
+| Same, 30 samples at the supply and temperature ends (project row) | at most 0.5 fC | | 0.60 fC (sample 19) | missed on 4 samples, pending |
 | Whole channel, exactly three pulses | 3 pulses | 3 | 3 at every corner | met |
-| Phase margin, preamplifier loop | at least 45 deg | | 106.8 deg (ss_cold) | met |
-| Phase margin, pole-zero loop | at least 45 deg | | 107.0 deg (ff_cold) | met |
-| Start-up settling | at most 20 us | 10.9 us | 12.1 us (ss_hot) | met |
+| One pulse for a release that fires DOUT again (project row) | 1 pulse | | 1 (ss_cold) | met |
+| Phase margin, preamplifier loop | at least 45 deg | 104.5 deg | 104.0 deg (ff_cold) | met |
+| Phase margin, pole-zero loop | at least 45 deg | 106.3 deg | 104.8 deg (ff_cold) | met |
+| Start-up settling | at most 20 us | 7.0 us | 8.6 us (ss_cold) | met |
 | Trim controller's bench | 0 failures | 0 | | met |
 | Controller outputs unknown after reset | 0 | 0 | | met |
+| Discriminator alone, extracted (disc.toml) | 3 pulses | 3 | 3 at every corner | met |
+| DAC alone, extracted (trimdac.toml) | no wrong step | 0 | 0 at every corner | met |
 | Model's ENC against the transistors' | within 15% | | | model not built, pending |
 | Controller slack and violations, routed | slack at least 0, no violation | | | flow not built, pending |
 
-In that run three of the thirty mismatch samples lost their operating point at the bias pin before the trim
-bench gave a figure (design note 3.9), so the sample rows above cover 27 samples. The bench's bias source is
-fixed, and the failing decks of those samples converge with it. Before trim the 27 samples spread over -9.2
-to +6.7 fC (codes 9 to 49), and each code step is about 0.4 fC at the input. The held-code miss grows with
-the distance of the code from mid-scale.
+The walk figures come from the same deck with dynamic gmin stepping, which the sign-off run's ss_cold walk
+needed (its operating point failed, design note 4.4); the other four corners gave the same values to the
+last digit, and ss_cold gave 6.86 ns. Before trim the samples needed codes 20 to 46 of the DAC's 64, whose
+step is 0.23 to 0.25 fC at the corners and whose range is 14.3 to 15.9 fC. The trim search runs at 20 MHz.
 
-## 2 Use
+## 2 Drawn blocks
 
-Two commands cover the work. `make` builds the controller from source and runs every bench of the channel at
-the typical corner, printing its figures. `make test` runs what CI runs: the build, `signoff run` on
-`signoff/bhidra.toml` at every corner and mismatch sample, the list of open items in `signoff/pending`, and the
-project's own tests (`pytest`).
+The discriminator and the trim DAC are drawn by `layout/disc.py` and `layout/trimdac.py`, short klayout.db
+scripts that place the kit's PCells and draw every wire. `make layout` builds their GDS into `build/gds/`, and
+`make plots` draws `doc/disc.png` and `doc/trimdac.png`. The input pair is a common-centroid quad with dummies,
+and the DAC's units and reference form one array with dummies on every side and each bit about its centre.
+Both blocks have zero DRC errors in the kit's KLayout deck and an LVS match (`signoff run signoff/disc.toml`
+and `signoff/trimdac.toml`, SIGNOFF PASS). The table gives their size and the capacitance of their wiring.
+
+| Block | Area | Wiring |
+|---|---|---|
+| disc | 6,949 um2 | 249 fF |
+| trimdac | 28,057 um2 | 1,259 fF |
+
+The DAC's configuration plants one layout fault (`tests/faults/unit_via_missing.patch`, a unit's missing Via1),
+which LVS catches.
+
+## 3 Use
+
+Two commands cover the work. `make` builds the controller and the layouts from source and runs every bench
+of the channel at the typical corner side by side on the machine's cores, printing its figures and its
+time. `make test` runs what CI runs: the build, `signoff run` on every configuration in `signoff/` with each
+one's processor time, the list of open items in `signoff/pending`, and the project's own tests (`pytest`).
+`make crossings` runs each block's shortest bench at the crossings of passives against transistors in
+`benches/outside.toml`, outside CI.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line
-of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the channel's verdict is SIGNOFF OPEN.
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with numpy, scipy, matplotlib and pytest.
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen, KLayout's Python module in
+`$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
 
-## 3 Bench run times
+## 4 Run times and CI cost
 
-Each bench's run time was measured in the same CI run, with eight runs sharing eight cores. A trim run holds a
-search through the controller, and at the corners other than tt a second search at 27 C and 1.20 V for the
-held code.
+The table gives each bench's wall time per corner or sample in the run above, with the spec check running
+eight benches at once on eight cores, so a wall time is close to one core's time.
 
 | Bench | Run time per corner or sample |
 |---|---|
-| enc, tail | 21 to 32 s |
-| linearity, oneshot, startup | 22 to 52 s |
-| stability | 12 to 14 s |
-| power | 13 s (tt only) |
-| walk | 101 to 162 s |
-| trim | 6 to 8.5 min at tt and each sample, 11 to 14 min at the other corners |
-| chain | 6 to 8 min |
-| logic | under 1 s |
+| enc, tail, linearity, stability | 17 to 82 s |
+| oneshot | 9 to 11 s |
+| startup | 37 to 41 s |
+| power | 30 s (tt only) |
+| retrigger | 3 s (ss_cold only) |
+| walk | 116 to 252 s |
+| trim | 155 s at tt, 201 to 211 s at the other corners, 134 to 187 s a mismatch sample |
+| chain | 144 to 161 s |
+| disc, trimdac (extracted, with DRC, LVS and extraction) | 20 to 23 s a configuration's benches |
 
-The checks of `signoff run` took 48 minutes on eight cores in that run, over the aim of 30 minutes, most of
-it the thirty trim samples. `.ci/run` prints its own time at the end.
+The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, is
+136.2 core-minutes for `signoff/bhidra.toml`, 1.9 for `signoff/disc.toml` and 1.7 for `signoff/trimdac.toml`,
+139.8 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
+The channel's run took 18.8 minutes on eight cores. `.ci/run` prints these figures and its own time at the end.
 
-## 4 Folders
+## 5 Folders
 
 The folders follow the blocks and their views.
 
@@ -89,7 +116,8 @@ The folders follow the blocks and their views.
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top `bhidra_channel.spice` |
 | `rtl/` | the trim controller and its d_cosim wrapper |
-| `benches/` | decks, command benches and the measurement code behind them |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
+| `layout/` | the layout scripts of the discriminator and the DAC, and the picture script |
+| `benches/` | decks, command benches, the measurement code behind them, and `outside.toml` for runs outside CI |
+| `signoff/` | the configurations, the copies of the locked limits, and `pending` |
 | `tests/` | the project's own tests, with `cases/`, `fixtures/`, `faults/` and the controller's benches in `logic/` |
-| `doc/` | datasheet, design review table and design notes |
+| `doc/` | datasheet, design review table, design notes and layout pictures |
