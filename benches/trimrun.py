@@ -58,7 +58,6 @@ PIN_NODES = re.compile(r"xch\.(xtrimdac\.(trimb[0-5]|searchb)|xdisc\.(hystb|hs))
 _nodesets = {}
 
 
-
 def static_pins(code, hyst, search=0):
     return "\n".join([
         f".param code={code} hyst={hyst} search={search}",
@@ -129,7 +128,7 @@ def busy_end(start_at=START_AT):
 def operating_point(folder, header):
     """An .include line that starts every node of the channel at its operating point.
 
-    The spice3 gmin stepping fails on the DAC's stacked 45 nA units and on the
+    The spice3 gmin stepping fails on the DAC's stacked units of some 30 nA and on the
     one-shot's stacked gate nodes, which only leakage sets, and on some
     mismatch samples dynamic gmin and source stepping fail too. A deck with
     the controller then falls back to a transient operating point, after

@@ -534,7 +534,7 @@ still fell back to a transient point.
 Each supply and temperature of a run is now solved once on an op-only deck
 with the controller's reset state on static pins and the threshold 50 mV
 below the baseline, where DOUT is low and the latch has one state. The
-search and chain decks hold the threshold there until 0.5 us and start from
+search and chain decks hold the threshold there until 0.4 us and start from
 that point through ``.nodeset``, and reach it in a few direct iterations.
 Outside CI, the search deck's operating point was rerun at the five corners
 and at 27 C and 1.20 V, 70 C and 1.08 V and -10 C and 1.32 V for the thirty

@@ -366,7 +366,7 @@ reading and numpy calculation on the plan's idealised chain.
      - blocks ``offset_trim_mc``
      - The search and chain decks start from a ``.nodeset`` of an op-only
        deck in the controller's reset state with DOUT low, and the threshold
-       is held 50 mV off until 0.5 us (design note 4.2).
+       is held 50 mV off until 0.4 us (design note 4.2).
      - ``trim`` and ``chain`` at every corner and sample (a fallback stops
        the run). Outside CI the search deck's operating point at three
        supplies and temperatures for the 30 samples of seeds 1 and 2: no
