@@ -107,6 +107,8 @@ The processor time of `signoff run`, measured with `/usr/bin/time` over each run
 136.2 core-minutes for `signoff/bhidra.toml`, 1.9 for `signoff/disc.toml` and 1.7 for `signoff/trimdac.toml`,
 139.8 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
 The channel's run took 18.8 minutes on eight cores. `.ci/run` prints these figures and its own time at the end.
+On a clean clone with an empty HOME it took 1,135 s on eight cores, with 134.3 core-minutes of `signoff run`
+(130.7, 1.9 and 1.7).
 
 ## 5 Folders
 
