@@ -27,7 +27,8 @@ Rth      thr_n    thr      100
 * Seeded Gaussian steps stand in for the channel's noise, which devices do
 * not make in a transient. A run with the controller steps once a clock
 * period from vote_at, on the sampling edge, until white_at, and every 10 ns
-* after it, which holds the noise to about the bandwidth at SO. Kept out of quiet runs because every step is a breakpoint.
+* after it, which holds the noise to about the bandwidth at SO. Kept out of
+* quiet runs because every step is a breakpoint.
 * ngspice reads the lines of both branches, so the noise parameters get
 * defaults here, and a deck's own .param after this file overrides them.
 .param vote_period=50n vote_at=0 white_at=0

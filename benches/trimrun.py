@@ -153,20 +153,7 @@ def operating_point(folder, header):
         f"print all > {name}.txt",
         ".endc",
     ]
-    failures = []
-    for options in OP_OPTIONS:
-        body = "\n".join(([options] if options else []) + body_lines)
-        try:
-            log = spicerun.run(folder, name, spicerun.deck("operating point", body, header))
-        except spicerun.SpiceError as error:
-            failures.append(str(error))
-            continue
-        if "transient op started" in log.lower():
-            failures.append(f"{name}: transient operating point with '{options or 'the configured options'}'")
-            continue
-        break
-    else:
-        raise spicerun.SpiceError("no operating point: " + "; ".join(failures))
+    run_static(folder, name, "operating point", "\n".join(body_lines), header)
 
     lines = []
     for number, line in enumerate((Path(folder) / f"{name}.txt").read_text().splitlines(), 1):
@@ -206,6 +193,12 @@ def run_static(folder, name, title, body, header):
     raise spicerun.SpiceError("; ".join(failures))
 
 
+def read_gain(path):
+    """Charge gain (V/fC) of the 10 fC hit from a wrdata file of SO and VBL."""
+    time, (v_so, v_vbl) = measure.read_wrdata(path, 2)
+    return measure.charge_gain_mv_fc(time, v_so, v_vbl, HIT_START, Q_GAIN) * 1e-3
+
+
 def gain_and_noise(folder, header, name="gain"):
     """Charge gain at SO (V/fC) from a 10 fC hit, and the noise between the
     pair's gates TA and TB (V rms), where the discriminator decides and the
@@ -226,8 +219,7 @@ def gain_and_noise(folder, header, name="gain"):
         ".endc",
     ])
     spicerun.run(folder, name, spicerun.deck("gain and noise", body, header))
-    time, (v_so, v_vbl) = measure.read_wrdata(Path(folder) / f"{name}.txt", 2)
-    gain = measure.charge_gain_mv_fc(time, v_so, v_vbl, HIT_START, Q_GAIN) * 1e-3
+    gain = read_gain(Path(folder) / f"{name}.txt")
     frequency, (density,) = measure.read_wrdata(Path(folder) / f"{name}_noise_pair.txt", 1)
     return gain, measure.noise_rms(frequency, density)
 
@@ -254,8 +246,7 @@ def held_trip(folder, header, code, name):
         ".endc",
     ])
     run_static(folder, name, f"held code {code}", body, header)
-    time, (v_so, v_vbl) = measure.read_wrdata(Path(folder) / f"{name}_gain.txt", 2)
-    gain = measure.charge_gain_mv_fc(time, v_so, v_vbl, HIT_START, Q_GAIN) * 1e-3
+    gain = read_gain(Path(folder) / f"{name}_gain.txt")
     return gain, measure.read_figures(Path(folder) / f"{name}.txt")["fire"]
 
 
