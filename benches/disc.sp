@@ -63,8 +63,10 @@ alterparam vth = $&vth_set
 echo "vth_mv = $&vth_mv" > disc.txt
 echo "cut_us = 1" >> disc.txt
 
+* A 20 ns step limit stopped the run at ss_cold with a timestep too small
+* after the 5 fC pulse (design note 4.4).
 reset
-tran 1n 4.6u 0 20n
+tran 1n 4.6u 0 5n
 wrdata dout.txt v(dout)
 .endc
 .end

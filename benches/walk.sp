@@ -13,10 +13,10 @@ Vhalf    half  0     {vdd/2}
 Xhit     tube  0     hit q={charge} td=50n
 
 .save v(dout) v(half) v(out) v(vbl) v(xch.so)
-* Dynamic gmin stepping: at ss_cold, with the extracted discriminator and DAC,
-* the configured spice3 stepping, source stepping and the transient fallback
-* all failed the operating point of the gain run.
-.options method=gear reltol=1e-4 gminsteps=1
+* The shunts give the one-shot's leakage-defined nodes a DC path. Without
+* them the delay runs at ss_cold fell back to a transient operating point
+* with OUT stuck low (design note 4.4).
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500 gminsteps=20
 .control
 
 * trip point at idle, approached from the quiet side

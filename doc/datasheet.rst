@@ -97,11 +97,11 @@ the following table.
    * - 5 fC
      - 0.06 us
    * - 20 fC
-     - 0.32 us
+     - 0.30 us
    * - 100 fC
-     - 1.66 us
+     - 1.65 us
    * - 500 fC
-     - 8.27 us
+     - 8.08 us
 
 The ``chain`` bench cuts the detector's current after 2.9 us and prints the
 cut.
@@ -147,73 +147,73 @@ marked open are not yet met.
      - Status
    * - ENC at 10 pF
      - 1500 e max
-     - 1345 e
-     - 1657 e (ff_hot)
+     - 1336 e
+     - 1642 e (ff_hot)
      - open
    * - Charge gain at SO
      -
-     - 2.20 mV/fC
-     - 1.98 mV/fC (ff_hot)
+     - 2.21 mV/fC
+     - 2.00 mV/fC (ff_hot)
      -
    * - Walk, 5 to 500 fC at 2 fC
      - 7 ns max
-     - 7.86 ns
-     - 9.30 ns (ss_hot)
+     - 7.88 ns
+     - 9.29 ns (ss_hot)
      - open
    * - Tail 100 ns after 100 fC
      - 10% max
      - 7.18%
-     - 8.35% (ff_hot)
+     - 8.37% (ff_hot)
      - met
    * - Linearity, 100 fC against 10 fC
      - 5% max
-     - 0.19%
-     - 2.78% (ss_hot)
+     - 0.62%
+     - 3.24% (ss_hot)
      - met
    * - One-shot width into 2 pF
      - 50 to 90 ns
-     - 68.5 ns
-     - 54.9 ns (ff_hot)
+     - 69.0 ns
+     - 55.4 ns (ff_hot)
      - met
    * - Supply power, idle
      - 2.0 mW max at tt
-     - 1.86 mW
+     - 1.91 mW
      -
      - met
    * - Offset after trim, hysteresis off
      - 0.5 fC max
      - 0.07 fC
-     - 0.43 fC (30 samples)
+     - 0.16 fC (30 samples)
      - met
    * - Offset of a code held from 27 C and 1.20 V
      - 0.5 fC max
      - 0.07 fC
-     - 0.60 fC (30 samples)
-     - open
+     - 0.48 fC (30 samples)
+     - met
    * - Offset before trim
      -
      -
-     - 1.87 fC sigma (30 samples)
+     - 1.79 fC sigma (30 samples)
      -
    * - Hysteresis width after trim
      -
-     - 1.37 fC
-     - 0.92 to 1.73 fC (corners and samples)
+     - 1.36 fC
+     - 0.97 to 1.63 fC (corners and samples)
      -
    * - Start-up settling after the supply ramp
      - 20 us max
-     - 7.0 us
-     - 8.6 us (ss_cold)
+     - 7.3 us
+     - 8.7 us (ss_hot)
      - met
    * - Phase margin of the preamplifier and pole-zero loops
      - 45 deg min
      -
-     - 104.0 deg (ff_cold)
+     - 103.9 deg (ss_cold)
      - met
 
-The trim step is 0.23 to 0.25 fC at the input over the corners, and the
-six-bit range covers 14.3 to 15.9 fC. The mismatch samples needed codes 20
-to 46.
+The trim step is 0.22 to 0.25 fC at the input over the corners, and the
+six-bit range covers 14.1 to 16.0 fC. The mismatch samples needed codes 19
+to 44.
 
 5 Drawn blocks
 ==============

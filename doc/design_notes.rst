@@ -107,7 +107,8 @@ mid-code offset, and the ``trim`` bench at tt read 0.16 fC before trim. The
 spread over the corners is not halved, because the preamp's degenerated top
 source and the shaper's plain mirrors do not move alike at ss_cold. Making
 them track needs new bias lines, since VBP also feeds the discriminator and
-the one-shot.
+the one-shot. The copy's ratio of note 1.12 later brought the spread over
+the corners to about 0.45 mV without them.
 
 1.10 Spread before trim from the front end
 ------------------------------------------
@@ -138,6 +139,105 @@ near 1518 e and 5.38 ns at the band's two ends, over both budgets with the
 discriminator's 1.5 ns, so the bits alone do not close the rows. The
 production measurement would be a ratiometric one-shot timer drawn like Rf
 and switched by the same bits. The select bits were not built.
+
+1.12 Held offset moving with the bias lines' supply error
+--------------------------------------------------------
+
+A code searched at 27 C and 1.20 V and held at ss_cold was 0.56 fC off.
+Operating points and trip sweeps of the channel at ss with the code held
+(dev decks, extracted discriminator and DAC, the other blocks as schematics)
+at 1.08, 1.20 and 1.32 V and at -10, 27 and 70 C put the move in the front
+end. MN1 and MN3, the VBN copies that feed the VBP and VBT diodes, have their
+drains on those diodes, which follow the supply. From 1.20 to 1.08 V at 27 C
+their currents fell 4.6% and 5.0%. The preamp's input current (1.1 mA of top
+source less 0.1 mA of sink) then fell 5.6% and the shaper's (0.15 less
+0.05 mA) 7.4%, so PO rose 0.86 mV against SUM, and SO, which moves as
+1.73 SUM - 0.73 PO, fell 0.76 mV against VBL, whose copy had the shaper's
+ratio. The trip moved 0.50 mV at 1.08 V and 27 C and 0.70 mV at 1.08 V and
+-10 C.
+
+A cascode on MN1 and MN3, biased from a resistor-fed diode, halved the
+supply part, but its node moved 66 mV over the temperature range and the
+move at 1.08 V and -10 C grew to 0.90 mV; it was dropped. The VBL copy now
+takes 70 uA from VBP and sinks 30 uA, so its 40 uA input answers a line
+error 1.75 times, close to 1.73 x 1.5 - 0.73 x 1.1 = 1.79, and VBL moves
+with SO. Its input fingers went from 8.1 to 7.96 um to keep SUM - VBL at
+0.17 mV at tt. The same decks then gave a move of at most 0.30 mV at ss, tt
+and ff over the six points. ``signoff sim`` of the ``trim`` bench on this
+version gave a held offset of 0.11 fC at ss_cold (0.56 before), 0.16 fC at
+ss_hot (0.39) and 0.011 fC at ff_hot (0.43), and an offset before trim of
+0.11 to 0.25 fC over those corners and tt (0.14 to 0.84 before). Over the 30
+samples the worst held offset was 0.5004 fC (sample 28, one sample over),
+against 0.60 fC and four over. Sample 28's search ended on code 41, two codes
+from its best: static trips read +0.15, -0.35 and -0.85 mV at codes 39, 40
+and 41, and the last decision saw 14 of its 16 noise draws negative (a mean
+of -0.61 mV, about 4.5 sigma of a 16-draw mean), so 0.39 fC of its held
+figure is the search's. The copy draws 10 uA more.
+
+1.13 Held drift by block over the samples
+-----------------------------------------
+
+DC trip sweeps at tt and code 32 for 60 mismatch seeds, at 27 C and 1.20 V
+against 70 C and 1.08 V and -10 C and 1.32 V (dev decks, extracted
+discriminator and DAC), split the per-sample move at SO into the front
+end's (SO - VBL), the DAC's (through the resistors) and the
+discriminator's own part. The move had 0.38 and 0.29 mV sigma at the two
+ends: the front end 0.23 and 0.22 mV, the discriminator 0.30 and 0.21 mV,
+the DAC 0.02 mV. Runs with mismatch on one group of devices only (40 seeds,
+``mm_ok=0`` on every other device, resistors and capacitors without
+mismatch) gave, as move sigma at the two ends against offset sigma at
+27 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Move (mV)
+     - Offset (mV)
+   * - Discriminator input pair
+     - 0.034, 0.047
+     - 1.55
+   * - Discriminator stage-1 loads
+     - 0.058, 0.060
+     - 0.52
+   * - Discriminator stage 2
+     - 0.095, 0.090
+     - 0.61
+   * - Discriminator stage 3 and output
+     - 0.190, 0.107
+     - 0.47
+   * - Front end (bias, preamp, shaper)
+     - 0.219, 0.208
+     - 4.19
+   * - Bias lines (MN1, MN3, their diodes, the VBN diode)
+     - 0.100, 0.098
+     - 1.80
+   * - Trim DAC
+     - 0.021, 0.026
+     - below 0.01
+
+The input pair's offset is a threshold mismatch and stays put. Behind it,
+an offset reaches the input through the gain of the stages ahead, which
+falls at 70 C: stage 3's part grew 36% there and fell 21% at -10 C, 0.147 mV
+of its 0.190 mV from temperature alone. The bias lines' part is a current
+error, which the front end's inputs turn into Vgs in weak inversion, so it
+scales with absolute temperature, about 5% at each end.
+
+The third change for the held rows gave the VBP and VBT generators four
+fingers a side (20 uA each, 36 uW more), which halves the lines' mismatch.
+In the 60-seed decks the offset before trim fell from 4.26 to 3.82 mV sigma
+and the move from 0.38 and 0.29 to 0.37 and 0.27 mV sigma. ``signoff sim``
+of the ``trim`` bench at the five corners and the 30 samples then gave a
+worst held offset of 0.16 fC at the corners (ss_hot) and 0.48 fC over the
+samples (sample 6), every sample under 0.5 fC, an offset after trim of at
+most 0.16 fC over the samples, and a spread before trim of 1.79 fC sigma
+(1.86 before). The held row over the samples is met with 0.02 fC to spare.
+
+The largest part left is the discriminator's later stages. Cutting it needs
+larger stage-2 and stage-3 devices in the drawn discriminator, which load
+the nodes that set its delay at small overdrive, and walk is already missed;
+that was not done.
 
 2 Discriminator and trim DAC
 ============================
@@ -542,6 +642,18 @@ samples of seed 1 and of seed 2: 179 of 180 sample points and all fifteen
 corner points converged directly, one by source stepping, and none fell back
 to a transient point (dev runs of the operating point alone, schematic).
 
+After the bias changes of notes 1.12 and 1.13 the whole ``trim`` bench ran
+outside CI at tt for the thirty samples of seed 2 (``signoff sim ... trim
+--corner tt --seed 2``, extracted discriminator and DAC). Every sample gave
+all its figures: offset after trim at most 0.21 fC, held offset at most
+0.40 fC, spread before trim 2.53 fC sigma, codes 18 to 60. The retries did
+their part there. One search deck stopped at the looser reltol and
+completed at the next attempt, and three DC decks (two trip sweeps and one
+op-only deck) fell back to a transient point on the first options and
+converged with dynamic gmin stepping. The gain deck of one sample reached
+its operating point through a transient op, which that deck does not
+refuse, and gave 2.19 mV/fC, inside the other samples' range.
+
 4.3 Operating point from another pin state
 ------------------------------------------
 
@@ -552,6 +664,29 @@ used only by decks whose pins equal it (the searches, the chain and the gain
 decks). A coarse sweep followed by a fine one that started at the crossing
 failed the same way at code 63, so each trip point is one sweep from the
 quiet side in 0.1 mV steps.
+
+4.4 Walk deck without an operating point at ss_cold
+---------------------------------------------------
+
+With the extracted discriminator and DAC in the channel, the ``walk`` deck at
+ss_cold lost the operating point of its gain run: the spice3 gmin stepping,
+source stepping and the transient fallback all failed, and one node of the
+one-shot read NaN. The deck now uses dynamic gmin stepping, with which
+ss_cold gave 6.86 ns and the other four corners the same walk as before to
+the last digit (``signoff sim`` of the walk bench at each corner).
+
+After the bias changes of notes 1.12 and 1.13, the delay runs of the same
+deck at ss_cold fell back to a transient operating point after every
+change of charge, with OUT stuck low, under dynamic gmin stepping alone.
+With the shunts of the other decks (rshunt=1e12, itl1=500) and their spice3
+stepping (gminsteps=20) every run converged, and the same options with
+dynamic stepping, or with noopiter, gave the same delays within 0.02 ns.
+The walk deck now uses the other decks' options. At ss_cold it reads
+8.62 ns, against 6.86 ns from the deck before the bias changes. In the same
+sign-off run the ``disc`` bench of the discriminator alone stopped at
+ss_cold with a timestep too small at 184 ns, just after the 5 fC pulse.
+With its step limit cut from 20 ns to 5 ns, or with trapezoidal
+integration, the run completed with three pulses; the step limit was cut.
 
 5 Crossings outside CI
 ======================
@@ -565,7 +700,8 @@ discriminator and DAC, at four crossings of ``benches/outside.toml``
 their best-case ends) at 1.08 V and 70 C and at 1.32 V and -10 C, and ff
 transistors with high passives at the same two points. The slow and cold
 corner and the fast, hot and low-supply corner are in every sign-off run.
-The table gives the figures.
+The table gives the figures of the run on this revision, after the bias
+changes of notes 1.12 and 1.13.
 
 .. list-table::
    :header-rows: 1
@@ -579,46 +715,36 @@ The table gives the figures.
      - Start-up
      - Held offset
    * - ss, low RC, 1.08 V, 70 C
-     - 1650 e
-     - 8.07 ns
-     - 8.32%
-     - 62.2 ns
-     - 6.4 us
-     - 0.22 fC
+     - 1644 e
+     - 8.11 ns
+     - 8.35%
+     - 62.8 ns
+     - 6.8 us
+     - 0.07 fC
    * - ss, low RC, 1.32 V, -10 C
-     - 1420 e
-     - 6.91 ns
-     - 7.23%
-     - 70.1 ns
-     - 6.1 us
-     - 0.16 fC
+     - 1408 e
+     - 5.79 ns
+     - 7.26%
+     - 70.6 ns
+     - 6.4 us
+     - 0.20 fC
    * - ff, high RC, 1.08 V, 70 C
-     - 1307 e
-     - 8.95 ns
-     - 7.66%
-     - 65.9 ns
-     - 8.1 us
-     - 0.25 fC
+     - 1300 e
+     - 8.97 ns
+     - 7.59%
+     - 66.5 ns
+     - 8.3 us
+     - 0.26 fC
    * - ff, high RC, 1.32 V, -10 C
-     - 1118 e
-     - 7.86 ns
+     - 1109 e
+     - 7.89 ns
      - 6.36%
-     - 74.3 ns
-     - 7.9 us
-     - 0.24 fC
+     - 74.9 ns
+     - 8.1 us
+     - 0.19 fC
 
 No block stopped working. ENC misses at ss with low RC and 70 C, as at
 ff_hot, and walk misses at three of the four, worst with high RC at 70 C.
 Both rows are open in ``signoff/pending``. Tail, one-shot width, start-up and
 the trimmed and held offsets hold at every crossing, the offset after trim
-within 0.025 fC.
-
-4.4 Walk deck without an operating point at ss_cold
----------------------------------------------------
-
-With the extracted discriminator and DAC in the channel, the ``walk`` deck at
-ss_cold lost the operating point of its gain run: the spice3 gmin stepping,
-source stepping and the transient fallback all failed, and one node of the
-one-shot read NaN. The deck now uses dynamic gmin stepping, with which
-ss_cold gave 6.86 ns and the other four corners the same walk as before to
-the last digit (``signoff sim`` of the walk bench at each corner).
+within 0.21 fC.

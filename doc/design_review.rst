@@ -370,7 +370,8 @@ reading and numpy calculation on the plan's idealised chain.
      - ``trim`` and ``chain`` at every corner and sample (a fallback stops
        the run). Outside CI the search deck's operating point at three
        supplies and temperatures for the 30 samples of seeds 1 and 2: no
-       fallback in 180.
+       fallback in 180. A whole ``trim`` run of seed 2's 30 samples gave
+       every figure (design note 4.2).
    * - K3
      - Walk 8.95 ns at tt and 10.98 ns at ss_hot against 7 ns: the chain
        alone 5.65 ns, the discriminator 3.29 ns at tt.
@@ -396,14 +397,17 @@ reading and numpy calculation on the plan's idealised chain.
      - blocks ``offset_held_mc``
      - The DAC's unit is a product of ratios of like devices (design note
        2.14): the DAC part of the drift fell from 0.59 to 0.73 fC to at most
-       0.13 fC at the range's ends.
+       0.13 fC at the range's ends. The VBL copy's ratio of top source to
+       input follows SO's answer to the bias lines' supply error (1.12), and
+       the VBP and VBT generators have four fingers a side (1.13).
      - ``trim`` (``offset_held_fc``) at every corner and sample.
    * - K6
      - VBL sat 5 mV from SO at mid code with no mismatch, about six codes of
        the range.
      - risks ``offset_trim_mc``
-     - The front end's own part was halved at every corner and R_B recentred
-       (design note 1.9). The spread over the corners stays about 2.2 mV.
+     - The front end's own part was halved at tt and R_B recentred (design
+       note 1.9). The VBL copy's ratio (1.12) then took the offset before
+       trim to 0.05 to 0.25 fC over the five corners, about 0.45 mV at SO.
      - ``trim`` (``pre_offset_fc``) at every corner.
    * - A1
      - Shaping alone cannot meet walk and ENC at both passive ends, and select
@@ -534,8 +538,7 @@ small device decks of the kit's models.
 The table gives what ``make signoff`` on this revision showed for each
 finding (``signoff run`` of the channel at five corners and 30 mismatch
 samples, with the extracted discriminator and DAC and the other blocks as
-schematics, and of the two drawn blocks alone). The walk figures come from the
-same deck with dynamic gmin stepping (design note 4.4).
+schematics, and of the two drawn blocks alone).
 
 .. list-table::
    :header-rows: 1
@@ -545,34 +548,35 @@ same deck with dynamic gmin stepping (design note 4.4).
      - Run and result
    * - R1, R2
      - ``chain``: three pulses for 1, 5, 100 and 500 fC at every corner.
-       ``oneshot``: one pulse of 54.9 to 77.6 ns for a 1 us DIN and for a
+       ``oneshot``: one pulse of 55.4 to 77.9 ns for a 1 us DIN and for a
        DIN with a 30 ns dropout at every corner.
    * - R3, K4, A1
-     - ``enc``: 1148 to 1657 e, missed at ff_hot, and 1650 e at the crossing
+     - ``enc``: 1146 to 1642 e, missed at ff_hot, and 1644 e at the crossing
        of ss transistors and low passives at 70 C; listed.
    * - R4, K3
-     - ``walk``: 6.79 to 9.30 ns, met at ss_cold and ff_cold only; listed.
+     - ``walk``: 6.77 to 9.29 ns, met at ff_cold only; listed.
    * - R5, R9
-     - ``linearity``: 0.19 to 2.78%, met at every corner.
+     - ``linearity``: 0.62 to 3.24%, met at every corner.
    * - R6 to R8, K2, A4, B1-1 to B1-3
-     - ``trim``: residual at most 0.16 fC at the corners and 0.43 fC over all
-       30 samples, every one of which reached its operating point. Range
-       14.3 to 15.9 fC and LSB 0.23 to 0.25 fC at the corners; spread before
-       trim 1.87 fC sigma. The logic bench's rounding case passes.
+     - ``trim``: residual at most 0.16 fC at the corners and over all 30
+       samples, every one of which reached its operating point. Range
+       14.1 to 16.0 fC and LSB 0.22 to 0.25 fC at the corners; spread before
+       trim 1.79 fC sigma. The logic bench's rounding case passes.
    * - K5, K6
-     - ``trim`` (``offset_held_fc``): at most 0.43 fC at four corners, 0.56 fC
-       at ss_cold and 0.60 fC on the worst of 30 samples; listed.
+     - ``trim`` (``offset_held_fc``): at most 0.16 fC at the corners (ss_hot)
+       and 0.48 fC on the worst of 30 samples (sample 6); met. Offset before
+       trim 0.05 to 0.25 fC at the corners.
    * - R10, B1-4
-     - ``startup``: 5.6 to 8.6 us with DOUT low. The logic's reset bench
+     - ``startup``: 5.9 to 8.7 us with DOUT low. The logic's reset bench
        passes.
    * - R11, K1, A5
-     - 139.8 core-minutes of ``signoff run`` over the three configurations,
-       18.8 minutes on eight cores for the channel.
+     - 126.1 core-minutes of ``signoff run`` over the three configurations,
+       16.4 minutes on eight cores for the channel.
    * - R12
-     - ``power``: 1.86 mW at tt.
+     - ``power``: 1.91 mW at tt.
    * - A2, B3-1
      - ``retrigger``: one OUT pulse at ss_cold for the recorded release that
        fires DOUT again.
    * - A3
-     - ``tot`` outside CI: 0.06 to 8.27 us over 5 to 500 fC at tt, in the
+     - ``tot`` outside CI: 0.06 to 8.08 us over 5 to 500 fC at tt, in the
        datasheet.

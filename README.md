@@ -25,23 +25,23 @@ ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not 
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| ENC at 10 pF | at most 1500 e | 1345 e | 1657 e (ff_hot) | missed at ff_hot, pending |
-| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 7.86 ns | 9.30 ns (ss_hot) | missed, pending |
-| Tail 100 ns after 100 fC | at most 10% | 7.18% | 8.35% (ff_hot) | met |
-| Linearity, 100 fC against 10 fC | at most 5% | 0.19% | 2.78% (ss_hot) | met |
-| One-shot width into 2 pF | 50 to 90 ns | 68.5 ns | 54.9 ns (ff_hot), 77.6 ns (ss_cold) | met |
-| Supply power | at most 2.0 mW at tt | 1.86 mW | | met |
-| Offset after trim, hysteresis off | at most 0.5 fC | 0.07 fC | 0.16 fC (ff_cold) | met |
-| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.43 fC (sample 28) | met |
-| Offset before trim, 30 samples (reported) | | | 1.87 fC sigma | |
-| Hysteresis midpoint after trim, 30 samples (reported) | | | -1.20 to +0.78 fC (3 sigma) | |
-| Offset of a code held from 27 C, 1.20 V (project row) | at most 0.5 fC | 0.07 fC | 0.56 fC (ss_cold) | missed at ss_cold, pending |
-| Same, 30 samples at the supply and temperature ends (project row) | at most 0.5 fC | | 0.60 fC (sample 19) | missed on 4 samples, pending |
+| ENC at 10 pF | at most 1500 e | 1336 e | 1642 e (ff_hot) | missed at ff_hot, pending |
+| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 7.88 ns | 9.29 ns (ss_hot) | missed, pending |
+| Tail 100 ns after 100 fC | at most 10% | 7.18% | 8.37% (ff_hot) | met |
+| Linearity, 100 fC against 10 fC | at most 5% | 0.62% | 3.24% (ss_hot) | met |
+| One-shot width into 2 pF | 50 to 90 ns | 69.0 ns | 55.4 ns (ff_hot), 77.9 ns (ss_cold) | met |
+| Supply power | at most 2.0 mW at tt | 1.91 mW | | met |
+| Offset after trim, hysteresis off | at most 0.5 fC | 0.07 fC | 0.16 fC (ss_hot) | met |
+| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.16 fC (sample 28) | met |
+| Offset before trim, 30 samples (reported) | | | 1.79 fC sigma | |
+| Hysteresis midpoint after trim, 30 samples (reported) | | | -1.03 to +0.69 fC (3 sigma) | |
+| Offset of a code held from 27 C, 1.20 V (project row) | at most 0.5 fC | 0.07 fC | 0.16 fC (ss_hot) | met |
+| Same, 30 samples at the supply and temperature ends (project row) | at most 0.5 fC | | 0.48 fC (sample 6) | met |
 | Whole channel, exactly three pulses | 3 pulses | 3 | 3 at every corner | met |
 | One pulse for a release that fires DOUT again (project row) | 1 pulse | | 1 (ss_cold) | met |
-| Phase margin, preamplifier loop | at least 45 deg | 104.5 deg | 104.0 deg (ff_cold) | met |
+| Phase margin, preamplifier loop | at least 45 deg | 104.5 deg | 103.9 deg (ss_cold) | met |
 | Phase margin, pole-zero loop | at least 45 deg | 106.3 deg | 104.8 deg (ff_cold) | met |
-| Start-up settling | at most 20 us | 7.0 us | 8.6 us (ss_cold) | met |
+| Start-up settling | at most 20 us | 7.3 us | 8.7 us (ss_hot) | met |
 | Trim controller's bench | 0 failures | 0 | | met |
 | Controller outputs unknown after reset | 0 | 0 | | met |
 | Discriminator alone, extracted (disc.toml) | 3 pulses | 3 | 3 at every corner | met |
@@ -49,10 +49,10 @@ ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not 
 | Model's ENC against the transistors' | within 15% | | | model not built, pending |
 | Controller slack and violations, routed | slack at least 0, no violation | | | flow not built, pending |
 
-The walk figures come from the same deck with dynamic gmin stepping, which the sign-off run's ss_cold walk
-needed (its operating point failed, design note 4.4); the other four corners gave the same values to the
-last digit, and ss_cold gave 6.86 ns. Before trim the samples needed codes 20 to 46 of the DAC's 64, whose
-step is 0.23 to 0.25 fC at the corners and whose range is 14.3 to 15.9 fC. The trim search runs at 20 MHz.
+Walk is 7.88 ns at tt, 9.29 ns at ss_hot, 8.62 ns at ss_cold, 7.77 ns at ff_hot and 6.77 ns at ff_cold.
+Before trim the samples needed codes 19 to 44 of the DAC's 64, whose step is 0.22 to 0.25 fC at the corners
+and whose range is 14.1 to 16.0 fC. The offset before trim at the five corners, with no mismatch, is 0.05 to
+0.25 fC. The trim search runs at 20 MHz.
 
 ## 2 Drawn blocks
 
@@ -88,27 +88,26 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netg
 
 ## 4 Run times and CI cost
 
-The table gives each bench's wall time per corner or sample in the run above, with the spec check running
-eight benches at once on eight cores, so a wall time is close to one core's time.
+The table gives each bench's wall time per corner or sample in the run above, read from the first and last
+file of each run folder, with the spec check running eight benches at once on eight cores, so a wall time
+is close to one core's time.
 
 | Bench | Run time per corner or sample |
 |---|---|
-| enc, tail, linearity, stability | 17 to 82 s |
-| oneshot | 9 to 11 s |
-| startup | 37 to 41 s |
-| power | 30 s (tt only) |
+| enc, tail, linearity, stability | 16 to 32 s |
+| oneshot | 9 s |
+| startup | 37 to 43 s |
+| power | 25 s (tt only) |
 | retrigger | 3 s (ss_cold only) |
-| walk | 116 to 252 s |
-| trim | 155 s at tt, 201 to 211 s at the other corners, 134 to 187 s a mismatch sample |
-| chain | 144 to 161 s |
-| disc, trimdac (extracted, with DRC, LVS and extraction) | 20 to 23 s a configuration's benches |
+| walk | 102 to 134 s |
+| trim | 115 s at tt, 168 to 188 s at the other corners, 127 to 180 s a mismatch sample |
+| chain | 141 to 157 s |
+| disc, trimdac (extracted, with DRC, LVS and extraction) | 31 and 18 s for a configuration's benches |
 
 The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, is
-136.2 core-minutes for `signoff/bhidra.toml`, 1.9 for `signoff/disc.toml` and 1.7 for `signoff/trimdac.toml`,
-139.8 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
-The channel's run took 18.8 minutes on eight cores. `.ci/run` prints these figures and its own time at the end.
-On a clean clone with an empty HOME it took 1,135 s on eight cores, with 134.3 core-minutes of `signoff run`
-(130.7, 1.9 and 1.7).
+122.1 core-minutes for `signoff/bhidra.toml`, 2.4 for `signoff/disc.toml` and 1.6 for `signoff/trimdac.toml`,
+126.1 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
+The channel's run took 16.4 minutes on eight cores. `.ci/run` prints these figures and its own time at the end.
 
 ## 5 Folders
 
