@@ -13,9 +13,9 @@ Vhalf    half  0     {vdd/2}
 Xhit     tube  0     hit q={charge} td=50n
 
 .save v(dout) v(half) v(out) v(vbl) v(xch.so)
-* The shunts give the one-shot's leakage-defined nodes a DC path. Without
-* them the delay runs at ss_cold fell back to a transient operating point
-* with OUT stuck low (design note 4.4).
+* The other decks' options. With dynamic gmin stepping the delay runs at
+* ss_cold fell back to a transient operating point with OUT stuck low
+* (design note 4.4).
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500 gminsteps=20
 .control
 

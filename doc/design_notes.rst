@@ -678,9 +678,11 @@ the last digit (``signoff sim`` of the walk bench at each corner).
 After the bias changes of notes 1.12 and 1.13, the delay runs of the same
 deck at ss_cold fell back to a transient operating point after every
 change of charge, with OUT stuck low, under dynamic gmin stepping alone.
-With the shunts of the other decks (rshunt=1e12, itl1=500) and their spice3
-stepping (gminsteps=20) every run converged, and the same options with
-dynamic stepping, or with noopiter, gave the same delays within 0.02 ns.
+Dynamic stepping with the other decks' shunts (rshunt=1e12, itl1=500)
+still fell back. Their options with spice3 stepping (gminsteps=20)
+converged every run, as did spice3 stepping with noopiter and no shunts,
+and dynamic stepping with the shunts and noopiter, and the three gave the
+same delays within 0.02 ns.
 The walk deck now uses the other decks' options. At ss_cold it reads
 8.62 ns, against 6.86 ns from the deck before the bias changes. In the same
 sign-off run the ``disc`` bench of the discriminator alone stopped at
