@@ -14,7 +14,7 @@ LOGIC_TB   := $(BUILD)/tests/trim_sar_tb.vvp $(BUILD)/tests/trim_sar_reset_tb.vv
 GDS        := $(BUILD)/gds/disc.gds $(BUILD)/gds/trimdac.gds
 KLAYOUT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout plots logic-bench typical crossings signoff cost pending check test clean FORCE
+.PHONY: all build layout plots curves logic-bench flow dispersion typical crossings signoff cost pending check test clean FORCE
 
 all: typical
 
@@ -44,11 +44,26 @@ $(BUILD)/gds/%.gds: layout/%.py
 plots: $(GDS)
 	for gds in $(GDS); do $(KLAYOUT) layout/plot.py $$gds doc/$$(basename $$gds .gds).png || exit 1; done
 
+# Datasheet curves, from the last make signoff and a time-over-threshold run
+# at tt with the detector current uncut
+curves: build
+	@mkdir -p $(BUILD)/datasheet
+	signoff sim benches/outside.toml tot --corner tt --samples 0 --out $(BUILD)/datasheet/tot \
+	  > $(BUILD)/datasheet/tot.log 2>&1 || { cat $(BUILD)/datasheet/tot.log; exit 1; }
+	grep -E "^tot tt:" $(BUILD)/datasheet/tot.log
+	$(PYTHON) doc/plots.py
+
 # ============================================================================
 # Trim controller's own benches in Icarus
 # ============================================================================
 logic-bench: $(LOGIC_TB)
 	@for bench in $(LOGIC_TB); do vvp -n $$bench || exit 1; done
+
+# ============================================================================
+# Trim controller through OpenROAD-flow-scripts
+# ============================================================================
+flow:
+	@$(PYTHON) flow/run.py
 
 # ============================================================================
 # Whole channel at the typical corner
@@ -82,6 +97,12 @@ crossings: build
 	  'signoff sim benches/outside.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/crossings/$$0_$$1 \
 	   > $(BUILD)/crossings/$$0_$$1.log 2>&1; grep -E "^$$0 $$1:|row " $(BUILD)/crossings/$$0_$$1.log' \
 	  | tee $(BUILD)/crossings.txt
+
+# ============================================================================
+# Threshold dispersion from the model, over a sign-off run's figures
+# ============================================================================
+dispersion:
+	@$(PYTHON) model/dispersion.py --run $(BUILD)/signoff/bhidra/spec
 
 # ============================================================================
 # Sign-off, as CI runs it

@@ -12,7 +12,8 @@ Vsup     vdd   0     {vdd}
 Xhit     tube  0     hit q=10f td=50n
 Inoise   tube  0     dc 0 ac 1
 
-.options method=gear reltol=1e-4
+* direct iterations fail on the whole channel, so stepping starts at once
+.options method=gear reltol=1e-4 noopiter gminsteps=1
 .control
 tran 0.1n 450n 0 0.5n
 wrdata gain.txt v(xch.so) v(vbl)

@@ -11,7 +11,8 @@ linearity: shaper peak at 100 fC against 10 fC
 Vsup     vdd   0     {vdd}
 Xhit     tube  0     hit q={charge} td=50n
 
-.options method=gear reltol=1e-4
+* direct iterations fail on the whole channel, so stepping starts at once
+.options method=gear reltol=1e-4 noopiter gminsteps=1
 .control
 tran 0.1n 300n 0 0.5n
 wrdata small.txt v(xch.so) v(vbl)

@@ -11,7 +11,8 @@ tail: shaper output after a 100 fC hit
 Vsup     vdd   0     {vdd}
 Xhit     tube  0     hit q=100f td=50n
 
-.options method=gear reltol=1e-4
+* direct iterations fail on the whole channel, so stepping starts at once
+.options method=gear reltol=1e-4 noopiter gminsteps=1
 .control
 tran 0.1n 450n 0 0.5n
 wrdata tail.txt v(xch.so) v(vbl)

@@ -12,7 +12,7 @@ Vsup     vdd   0     {vdd}
 Vhalf    half  0     {vdd/2}
 Xhit     tube  0     hit q={charge} td=50n tcut=1
 
-.save v(dout) v(half) v(vbl) v(xch.so)
+.save v(dout) v(half) v(vbl) v(xch.so) v(out)
 .options method=gear reltol=1e-4
 .control
 
@@ -41,6 +41,8 @@ foreach q 5f 20f 100f 500f
   meas tran off when v(dout)=v(half) fall=1
   let width = off - on
   echo "tot_$q = $&width" >> tot.txt
+  set wave = so_{$q}.txt
+  wrdata $wave v(xch.so) v(vbl) v(dout)
 end
 .endc
 .end

@@ -13,6 +13,7 @@ import trimrun  # noqa: E402
 
 MID_CODE = 32
 END_CODES = (0, 63)
+LSB_MIN_CODES = 4
 RANGE_SPAN = 0.08
 # the offset before trim and the hysteresis window are reported, not bound
 REPORT_STEP = 2e-4
@@ -97,6 +98,10 @@ def main():
     if not sample:
         figures["range_fc"] = span_fc
         figures["lsb_fc"] = span_fc / (END_CODES[1] - END_CODES[0])
+    elif abs(code - MID_CODE) >= LSB_MIN_CODES:
+        # a sample's step from the trips at mid code and at its own code, which
+        # the dispersion model takes as the DAC's spread
+        figures["lsb_fc"] = abs(fire - fire_off) / abs(code - MID_CODE) * to_fc
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -51,7 +51,10 @@ QUIET_VTH = 50e-3
 IDLE_END = 0.4e-6
 
 # Operating point: option sets tried in turn on a deck with static pins
-OP_OPTIONS = ("", ".options gminsteps=1")
+# Direct iterations from nothing fail on the whole channel and cost 500
+# iterations before the stepping starts, so the first try skips them. The
+# same operating point came three times faster (design note 4.5).
+OP_OPTIONS = (".options noopiter gminsteps=1", "", ".options gminsteps=1")
 # Analog nodes only: the pins and the gates they drive differ from deck to deck
 NODESET_NODES = re.compile(r"xch\..*|in|tube|vbl|thr|thr_src|thr_n|ibias|dout|out")
 PIN_NODES = re.compile(r"xch\.(xtrimdac\.(trimb[0-5]|searchb)|xdisc\.(hystb|hs))")
@@ -211,7 +214,7 @@ def gain_and_noise(folder, header, name="gain"):
         f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
         "Inoise tube  0  dc 0 ac 1",
         ".control",
-        "tran 0.1n 200n 0 0.5n",
+        "tran 0.1n 100n 0 0.5n",
         f"wrdata {name}.txt v(xch.so) v(vbl)",
         "noise v(xch.ta,xch.tb) inoise dec 20 1k 10G",
         "setplot noise1",
@@ -238,7 +241,7 @@ def held_trip(folder, header, code, name):
         f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
         ".save v(xch.so) v(vbl) v(dout) v(half)",
         ".control",
-        "tran 0.1n 200n 0 0.5n",
+        "tran 0.1n 100n 0 0.5n",
         f"wrdata {name}_gain.txt v(xch.so) v(vbl)",
         f"dc vth {TRIMMED_SPAN:g} {-TRIMMED_SPAN:g} {-TRIP_STEP:g}",
         "meas dc fire find v-sweep when v(dout)=v(half) cross=1",

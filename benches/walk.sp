@@ -13,10 +13,10 @@ Vhalf    half  0     {vdd/2}
 Xhit     tube  0     hit q={charge} td=50n
 
 .save v(dout) v(half) v(out) v(vbl) v(xch.so)
-* The other decks' options. With dynamic gmin stepping the delay runs at
-* ss_cold fell back to a transient operating point with OUT stuck low
-* (design note 4.4).
-.options method=gear reltol=1e-4 rshunt=1e12 itl1=500 gminsteps=20
+* Stepping starts at once, because the direct iterations fail on the whole
+* channel (design note 4.5). Other option sets lost the delay runs'
+* operating point at ss_cold (design note 4.4).
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500 noopiter gminsteps=1
 .control
 
 * trip point at idle, approached from the quiet side

@@ -115,110 +115,446 @@ sampled high while the controller is idle, raises BUSY (and so SEARCH), pulls
 HYST_EN low and loads 100000. Each step sets its bit, waits a settling window
 of 4 clock cycles, and counts over 16 clock samples how often the synchronised
 DOUT is high. The bit is kept when DOUT was high in at least 8 of the 16
-samples. The search ends after 96 sampling cycles plus six settling windows,
-120 clock cycles in all, when BUSY falls and HYST_EN returns high. The
-benches clock it at 20 MHz (6 us), where a code step of the DAC settles
-inside its 4-cycle window. The threshold must be set to its working value as
-BUSY falls, because at zero with hysteresis on, noise fires DOUT at random.
+samples. The search takes 96 sampling cycles plus six settling windows of 4
+cycles, 120 clock cycles from BUSY's rise to its fall, which is 6.0 us at the
+20 MHz clock of the benches, where a code step of the DAC settles inside its
+window. HYST_EN returns high as BUSY falls. The threshold must be set to its
+working value by then, because at zero with hysteresis on, noise fires DOUT at
+random.
 
 After power-up the 470 pF coupling capacitor recharges through the 10 Mohm HV
 feed with a time constant of 4.8 ms, so the baseline drifts by a few
 millivolts. A search must start at least 25 ms after the supply and the high
 voltage are up, or the drift is trimmed into the code.
 
+3.3 Detector model
+------------------
+
+Every bench and the model drive the channel with one detector model. The wire
+draws a current i(t) = k/(t + t0) with t0 = 5 ns and a linear rise over the
+first 0.5 ns, where k makes the first 20 ns carry the stated charge. The tube
+has 10 pF to ground, a 10 Mohm HV feed to ground and a 470 pF coupling
+capacitor to IN. The specification's current is never cut. The ``chain``
+bench cuts it after 2.9 us and the other benches after 1 us, which does not
+reach their windows. The time over threshold of section 3.1 and the model's
+release figures use the current uncut.
+
 4 Characteristics
 =================
 
-The figures below come from ``make signoff`` on this revision, the sign-off
-run that CI repeats, with the discriminator and the trim DAC extracted from
-their layouts and the other blocks as schematics. The limits are the
-specification's. The worst column gives the worst of the five corners tt,
-ss_hot, ss_cold, ff_hot and ff_cold, or of the 30 mismatch samples, and rows
-marked open are not yet met.
+4.1 Rows of the specification
+-----------------------------
+
+The figures below come from ``make signoff``, the sign-off run that CI
+repeats (``signoff run`` on ``signoff/bhidra.toml``), with the discriminator
+and the trim DAC extracted from their layouts and the other blocks as
+schematics. The limits are the specification's. Minimum and maximum are
+taken over the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, with the
+corner in brackets, or over the 30 mismatch samples at tt where the row says
+so. Rows marked open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 14 22 14
+   :widths: 28 13 15 11 15 18
 
    * - Parameter
      - Limit
-     - tt
-     - Worst (corner)
-     - Status
+     - Min
+     - Typ (tt)
+     - Max
+     - Bench, status
    * - ENC at 10 pF
      - 1500 e max
+     - 1146 e (ss_cold)
      - 1336 e
      - 1642 e (ff_hot)
-     - open
-   * - Charge gain at SO
-     -
-     - 2.21 mV/fC
-     - 2.00 mV/fC (ff_hot)
-     -
+     - ``enc``, open
+   * - ENC at 10 pF, stretch
+     - 1000 e max
+     - 1146 e (ss_cold)
+     - 1336 e
+     - 1642 e (ff_hot)
+     - ``enc``, not met
    * - Walk, 5 to 500 fC at 2 fC
      - 7 ns max
+     - 6.77 ns (ff_cold)
      - 7.88 ns
      - 9.29 ns (ss_hot)
-     - open
+     - ``walk``, open
+   * - Walk, stretch
+     - 4 ns max
+     - 6.77 ns (ff_cold)
+     - 7.88 ns
+     - 9.29 ns (ss_hot)
+     - ``walk``, not met
    * - Tail 100 ns after 100 fC
      - 10% max
+     - 7.18% (tt)
      - 7.18%
      - 8.37% (ff_hot)
-     - met
+     - ``tail``, met
    * - Linearity, 100 fC against 10 fC
      - 5% max
+     - 0.62% (tt)
      - 0.62%
      - 3.24% (ss_hot)
-     - met
+     - ``linearity``, met
    * - One-shot width into 2 pF
      - 50 to 90 ns
-     - 69.0 ns
      - 55.4 ns (ff_hot)
-     - met
+     - 69.0 ns
+     - 77.9 ns (ss_cold)
+     - ``oneshot``, met
    * - Supply power, idle
      - 2.0 mW max at tt
+     -
      - 1.91 mW
      -
-     - met
+     - ``power``, met
    * - Offset after trim, hysteresis off
      - 0.5 fC max
+     - 0.02 fC (ff_hot)
      - 0.07 fC
-     - 0.16 fC (30 samples)
-     - met
-   * - Offset of a code held from 27 C and 1.20 V
+     - 0.16 fC (ss_hot)
+     - ``trim``, met
+   * - Same, 30 mismatch samples
      - 0.5 fC max
-     - 0.07 fC
-     - 0.48 fC (30 samples)
-     - met
-   * - Offset before trim
+     - 0.02 fC
      -
+     - 0.16 fC (sample 28)
+     - ``trim``, met
+   * - Offset before trim, 30 samples
+     - reported
+     - -3.15 fC
+     - 1.79 fC sigma
+     - 2.94 fC
+     - ``trim``
+   * - Hysteresis midpoint after trim, 30 samples
+     - reported
+     - -1.03 fC (3 sigma)
      -
-     - 1.79 fC sigma (30 samples)
-     -
-   * - Hysteresis width after trim
-     -
-     - 1.36 fC
-     - 0.97 to 1.63 fC (corners and samples)
-     -
+     - 0.69 fC (3 sigma)
+     - ``trim``
+   * - Model's ENC against the transistors'
+     - 15% max
+     - 0.11% (tt)
+     - 0.11%
+     - 1.14% (ff_cold)
+     - ``model``, met
+   * - Whole channel, three pulses for 1, 5, 100, 500 fC
+     - 3 pulses
+     - 3
+     - 3
+     - 3
+     - ``chain``, met
+   * - Phase margin, preamplifier loop
+     - 45 deg min
+     - 103.9 deg (ss_cold)
+     - 104.5 deg
+     - 108.7 deg (ff_hot)
+     - ``stability``, met
+   * - Phase margin, pole-zero loop
+     - 45 deg min
+     - 104.8 deg (ff_cold)
+     - 106.3 deg
+     - 113.6 deg (ff_hot)
+     - ``stability``, met
    * - Start-up settling after the supply ramp
      - 20 us max
+     - 5.9 us (ff_cold)
      - 7.3 us
      - 8.7 us (ss_hot)
-     - met
-   * - Phase margin of the preamplifier and pole-zero loops
-     - 45 deg min
+     - ``startup``, met
+   * - Trim controller's bench, failures
+     - 0
      -
-     - 103.9 deg (ss_cold)
-     - met
+     - 0
+     -
+     - ``logic``, met
+   * - Controller outputs unknown after reset
+     - 0
+     -
+     - 0
+     -
+     - ``logic``, met
+   * - Controller's worst slack, routed, slow corner
+     - 0 ns min
+     -
+     - 0.35 ns
+     -
+     - ``flow``, met
+   * - Same, fast corner
+     - 0 ns min
+     -
+     - 0.12 ns
+     -
+     - ``flow``, met
+   * - Controller's routing and DRC violations
+     - 0
+     -
+     - 0
+     -
+     - ``flow``, met
 
-The trim step is 0.22 to 0.25 fC at the input over the corners, and the
-six-bit range covers 14.1 to 16.0 fC. The mismatch samples needed codes 19
-to 44.
+The project adds three rows of its own, in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 13 15 11 15 18
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - Bench, status
+   * - Offset of a code searched at 27 C and 1.20 V, held at the corner
+     - 0.5 fC max
+     - 0.02 fC (ff_hot)
+     - 0.07 fC
+     - 0.16 fC (ss_hot)
+     - ``trim``, met
+   * - Same, 30 samples held at 1.08 V and 70 C and at 1.32 V and -10 C
+     - 0.5 fC max
+     - 0.07 fC
+     -
+     - 0.48 fC (sample 6)
+     - ``trim``, met
+   * - OUT pulses for a recorded release that fires DOUT again
+     - 1 pulse
+     -
+     -
+     - 1 (ss_cold)
+     - ``retrigger``, met
+
+Other figures of the same runs are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 14 18 16
+
+   * - Quantity
+     - Min
+     - Typ (tt)
+     - Max
+     - Bench
+   * - Charge gain at SO
+     - 2.00 mV/fC (ff_hot)
+     - 2.21 mV/fC
+     - 2.26 mV/fC (ss_cold)
+     - ``enc``
+   * - Noise at SO against VBL
+     - 415 uV (ss_cold)
+     - 474 uV
+     - 526 uV (ff_hot)
+     - ``enc``
+   * - Trim step
+     - 0.224 fC (ff_cold)
+     - 0.237 fC
+     - 0.254 fC (ss_hot)
+     - ``trim``
+   * - Trim range, 63 steps
+     - 14.1 fC (ff_cold)
+     - 14.9 fC
+     - 16.0 fC (ss_hot)
+     - ``trim``
+   * - Hysteresis window after trim
+     - 0.97 fC (ss_cold)
+     - 1.36 fC
+     - 1.54 fC (ss_hot)
+     - ``trim``
+   * - Same, 30 samples
+     - 1.09 fC
+     -
+     - 1.63 fC
+     - ``trim``
+   * - Codes found, 30 samples
+     - 19
+     -
+     - 44
+     - ``trim``
+   * - OUT's delay after a 5 fC hit, 2 fC threshold
+     - 11.5 ns (ff_cold)
+     - 13.5 ns
+     - 16.4 ns (ss_hot)
+     - ``walk``
+   * - Same after 500 fC
+     - 4.7 ns (ff_cold)
+     - 5.7 ns
+     - 7.1 ns (ss_hot)
+     - ``walk``
+
+The discriminator alone and the DAC alone, extracted, meet their own rows at
+every corner (``signoff/disc.toml`` and ``signoff/trimdac.toml``, SIGNOFF
+PASS).
+
+4.2 The model beside the transistors
+------------------------------------
+
+The model of ``model/`` takes its parameters from block runs at each corner
+in the same ``model`` bench of the sign-off run: the preamplifier and shaper
+in AC and noise with the detector at IN (two tube capacitances), the shaper
+alone driven at PO, and the discriminator and DAC alone for their window,
+their code steps and their delays for the model's own SO waveforms. It fits
+the preamplifier with two poles and the pole-zero stage with one zero and
+three poles up to 100 MHz, and the noise at IN as white and 1/f series noise
+times the total capacitance and white and 1/f parallel noise. The table puts
+its figures beside the transistors'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Quantity
+     - Model, tt
+     - Transistors, tt
+     - Model over the corners
+   * - ENC at 10 pF
+     - 1335 e
+     - 1336 e (``enc``)
+     - 1150 to 1626 e
+   * - Charge gain at SO
+     - 2.22 mV/fC
+     - 2.21 mV/fC
+     - 2.02 to 2.26 mV/fC
+   * - Series noise at M1's gate, white
+     - 1.01 nV/rtHz
+     -
+     - 0.89 to 1.14 nV/rtHz
+   * - Parallel noise at IN, white
+     - 0.55 pA/rtHz
+     -
+     - 0.48 to 0.63 pA/rtHz
+   * - IN's own capacitance
+     - 0.95 pF
+     -
+     - 0.93 to 0.99 pF
+   * - Feedback pole RfCf, closed-loop rise
+     - 23.4 ns, 2.0 ns
+     -
+     - 19.0 to 28.7 ns, 1.8 to 2.2 ns
+   * - Zero, shaper poles
+     - 45.0 ns; 10.7, 3.9, 0.4 ns
+     -
+     - zero 36.3 to 54.9 ns
+   * - Walk, 5 to 500 fC
+     - 8.17 ns (5.26 ns of it the chain's)
+     - 7.88 ns (``walk``)
+     - 7.05 to 9.59 ns
+   * - Tail 100 ns after 100 fC
+     - 6.89%
+     - 7.18% (``tail``), 6.88% at 10 fC
+     - 6.81 to 7.90%
+   * - Trim step
+     - 0.209 fC
+     - 0.237 fC (``trim``)
+     - 0.199 to 0.223 fC
+   * - Offset after trim, 99.87% of offsets across the range
+     - 0.27 fC
+     - 0.07 fC, one offset (``trim``)
+     - 0.25 to 0.30 fC
+   * - Spread of one step's vote, 16 samples
+     - 0.066 fC
+     -
+     - 0.056 to 0.080 fC
+
+The model's trim step is 12% below the trim bench's. The model takes it from
+the pair's input step at mid code, and the trim bench from the trip points of
+codes 0 and 63 in the whole channel, which was not traced further.
+
+The chance of a second pulse per 500 fC hit at DOUT's release, with the
+current uncut, comes from Rice's rate of up-crossings of SO's noise (from
+``.noise`` in the same run) past a fire level one hysteresis window above the
+release level, receding at the tail's slope there (design note 6.6). The
+design's bound is 0.1% of hits for a second OUT pulse. With each corner's
+own window it is at most 2e-5 (ff_cold). With the narrowest window of the 30
+samples, 1.09 fC, it is 0.20% at ff_hot and at most 0.014% elsewhere, over
+the bound at ff_hot. That row is open (``second_pulse`` in
+``signoff/pending``). For 100 fC it is below 1e-8 at every corner.
+
+4.3 Tail fit
+------------
+
+A fit of 1/(1 + t/t0) over 0 to 1 us with the weights 0.79, 0.185 and 0.024
+held fixed gives the time constants 5.8, 55.0 and 603 ns (1.16, 11.0 and
+121 t0), within 0.048 of the current everywhere in the span. Passed through
+the model's chain at tt, the three exponentials leave 5.2% (the uncancelled
+part of the middle one), 4.6% (the slow one) and -1.7% (the chain's own decay
+after the fast one) of the peak at 100 ns after 100 fC. Their sum, 8.2%, is
+above the 6.9% of the uncut current itself, because the fit's error at 100 ns
+is of that size. Over the corners the middle part is 4.8 to 6.3%, the slow
+part 4.2 to 5.3% and the chain's own decay -0.8 to -2.8%.
+
+4.4 Dispersion over many channels
+---------------------------------
+
+``make dispersion`` draws 20,000 channels from the spreads of the sign-off
+run's 30 mismatch samples (offset before trim 1.79 fC sigma, trim step
+0.237 fC with 4.0% sigma from the 21 samples whose code lies at least 4 steps
+from mid-scale, hysteresis window 1.09 fC at the least) and searches each one
+with the model's vote noise at tt. The run on these figures gave the results
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Result
+   * - Offset after trim at 27 C
+     - 0.097 fC rms, 99.87% below 0.29 fC, largest 0.33 fC, none over 0.5 fC
+   * - Worst offset of the code held at the supply and temperature ends
+     - 0.207 fC rms, 99.87% below 0.55 fC, largest 0.73 fC, 0.45% of
+       channels over 0.5 fC
+   * - Codes found
+     - 1 to 61
+   * - Channels whose code saturates
+     - none at tt, ss_hot, ss_cold and ff_hot, 0.005% at ff_cold
+
+The held drift is taken as one Gaussian draw to each end of the ranges, with
+the sigma (0.13 fC) that makes the channels' worst held offsets match the
+samples' mean square. The 30 samples all hold within 0.5 fC, but the model
+expects about one channel in 220 to drift past it.
+
+4.5 Curves
+----------
+
+The curves below are drawn by ``doc/plots.py`` (``make curves``) from the
+``make signoff`` run of section 4.1 and from the ``tot`` run at tt of
+``benches/outside.toml``, with the discriminator and DAC extracted and the
+other blocks as schematics, except the ENC curves, which come from the
+model.
+
+.. figure:: so_pulses.png
+
+   SO's distance from VBL after 5, 100 and 500 fC, current uncut, tt.
+
+.. figure:: walk.png
+
+   OUT's delay against charge at a 2 fC threshold, every corner.
+
+.. figure:: enc_cdet.png
+
+   ENC against the tube capacitance from the model, with the transistors'
+   ENC at 10 pF as squares, every corner.
+
+.. figure:: offset_trim.png
+
+   Offset before trim at mid code and after trim, 30 mismatch samples at tt.
+
+.. figure:: oneshot.png
+
+   One-shot output into 2 pF for a 5 ns DIN, every corner.
 
 5 Drawn blocks
 ==============
 
-The discriminator and the trim DAC are drawn, as the figures below show.
+The discriminator and the trim DAC are drawn by ``layout/disc.py`` and
+``layout/trimdac.py``, with zero DRC errors in the kit's KLayout deck and an
+LVS match, as the figures below show. The preamplifier, shaper, bias and
+one-shot are not drawn and are simulated as schematics with estimated wire
+loads. The trim controller is routed by the flow of ``flow/`` on 106 um by
+106 um with about 141 cells and is not placed beside the channel.
 
 .. figure:: disc.png
 
@@ -228,3 +564,19 @@ The discriminator and the trim DAC are drawn, as the figures below show.
 
    Trim DAC, 28,057 um2, units and reference in one dummied array.
 
+
+6 Not run
+=========
+
+The following was not run or not built. ngspice has no periodic noise
+analysis and its devices make no noise in a transient, so the trim and chain
+benches add seeded noise sized from ``.noise``, an estimate. The passive
+select bits that would centre the RC products were worked out and not built,
+so ENC and walk stay open. The crossings of passives against transistors and
+the time over threshold run outside CI, at their stated points only. The
+channel's long records use the model: the second-pulse chance is an estimate
+and not a many-trial transistor run at every corner, and the dispersion
+samples the model, not the transistors. The preamplifier, shaper, bias and
+one-shot have no layout. The flow's own LVS was not used, and the
+controller's KLayout check leaves out the chip-level density and coverage
+rules. Mismatch is not simulated in the drawn blocks' own configurations.

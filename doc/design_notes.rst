@@ -690,6 +690,26 @@ ss_cold with a timestep too small at 184 ns, just after the 5 fC pulse.
 With its step limit cut from 20 ns to 5 ns, or with trapezoidal
 integration, the run completed with three pulses; the step limit was cut.
 
+4.5 Processor time of the trim decks
+------------------------------------
+
+The first sign-off run with the model and the flow took 208 core-minutes, on
+a machine that ran the ``enc`` bench alone in 35 to 37 s against 27 s earlier
+the same day. Of that, the trim bench took 139 core-minutes, and its static
+decks spent most of their time in the operating point: ngspice's 500 direct
+iterations fail on the whole channel before gmin stepping starts. The static
+decks now try ``.options noopiter gminsteps=1`` first, and the former option
+sets after it. A trip deck at tt took 6 s instead of 21 s alone, with the same
+trip point, and the decks of one sample 225 s instead of 282 s with seven
+benches running beside them. The two samples rerun gave the sign-off run's
+held offsets within 0.0001 fC. The gain decks' transient ends at 100 ns, 50 ns
+after the peak.
+The ``enc``, ``tail``, ``linearity`` and ``walk`` decks skip the direct
+iterations too. Walk at tt, ss_hot and ss_cold and enc and linearity at
+ss_cold gave the sign-off run's figures again, but for walk at ss_cold,
+8.611 ns against 8.625 ns. The tail deck, changed alike, was first run in
+CI.
+
 5 Crossings outside CI
 ======================
 
@@ -750,3 +770,101 @@ ff_hot, and walk misses at three of the four, worst with high RC at 70 C.
 Both rows are open in ``signoff/pending``. Tail, one-shot width, start-up and
 the trimmed and held offsets hold at every crossing, the offset after trim
 within 0.21 fC.
+
+6 Model and flow
+================
+
+6.1 Fit band of the chain's poles
+---------------------------------
+
+The model fits the preamplifier's transimpedance (IN to PO) with two poles
+and the pole-zero stage (PO to SO) with one zero and three poles, to block AC
+runs. Fitted from 10 kHz to 1 GHz, the forms bent towards the loops'
+parasitic poles and the model's ENC at tt came to 1479 e against the
+transistors' 1336 e. Fitted to 300 MHz it gave 1358 to 1377 e. The band now
+ends at 100 MHz, where SO's signal and most of its noise lie, and the model
+gave 1335 e. The noise fit runs to 300 MHz.
+
+6.2 Operating points of the block decks
+---------------------------------------
+
+Each ngspice analysis solves its own operating point, and on every block deck
+the direct iterations failed and fell to gmin and source stepping, about 6 s
+a point at tt, so one deck of an AC and two noise runs took 29 s. Each deck
+is now run twice: an operating point alone, first with ``noopiter
+gminsteps=1`` and then with the configured options, whose node voltages
+become a ``.nodeset`` of the analyses, which then converge directly. The
+same deck took 7 s. A ``.save`` line had left ``print all`` with two nodes,
+so the operating-point deck drops it.
+
+6.3 DAC steps through the buffers' edges
+----------------------------------------
+
+The bit weights were first taken from operating points at each code, which
+started from the mid code's ``.nodeset`` and fell to source stepping, and
+then from DC sweeps of each bit's source, whose step through the standard
+cell's edge took about 20 s a bit. A transient now steps the code through
+the mid code and each code one bit away, 200 ns each, from the mid code's
+operating point. Its steps agree with the operating points within 4 uV, 1%
+of a code.
+
+6.4 Discriminator delays from SO's own waveform
+-----------------------------------------------
+
+The model's walk drives the discriminator's transistors with the model's SO
+waveforms, through a copy of R3 from a source at VBL's level. With a copy of
+C3 as well, the discriminator fired 2 ns later than in the channel for the
+same waveform, because the waveform had already passed C3. The source also
+first followed VBL, which hid the THR side's share of the DAC current in
+VBL's own resistance. The drive now has R3 alone at a fixed level, and the
+model's DOUT delays at 5 fC and 500 fC were 12.8 and 4.6 ns at tt against
+12.6 ns at 5 fC in the channel. The DAC's 400 devices tripled the time of
+each delay transient and carry constant currents there, so that deck takes
+the DAC's mid-code currents from the static deck as sources.
+
+6.5 The ENC fault and the model
+-------------------------------
+
+The planted short feedback resistor (Rf a decade short) moved the model's ENC
+with the transistors' at tt, 3300 e against 3274 e, because the model takes
+Rf's noise and the shortened RfCf from the same block runs. That fault
+therefore cannot fail ``model_enc``. A second fault, the preamplifier's top
+source wired to VBP at the top level, raises the transistors' ENC to 1618 e
+at tt while the model's block runs, wired as the plan's port map, stay at
+1335 e, so ``model_enc`` reads 17.5% and fails.
+
+6.6 Second pulse at the release with the current uncut
+------------------------------------------------------
+
+The model estimates the chance of a second pulse per hit from Rice's rate of
+up-crossings: SO's noise (rms and rms slope, from ``.noise`` of the whole
+channel in the same run) against a fire level that lies one hysteresis window
+above the release level and recedes at the tail's slope there. With the
+detector's current uncut, as the specification's detector is, a 500 fC hit
+releases DOUT 5.6 to 12.9 us after the hit, where the tail falls at only 0.08
+to 0.40 mV/us. The one-shot's re-arm (0.78 us at the shortest) then moves the
+fire level by less than the noise's rms of 0.42 to 0.53 mV. With each corner's own window the chance of a second OUT pulse is
+below 1e-4 everywhere. With the narrowest window of the 30 samples at tt
+(1.09 fC) it reaches 0.20% at ff_hot, where the noise is highest, over the
+design's own bound of 0.1% per hit. The estimate counts crossings up to 10 GHz of SO's
+spectrum, to which the discriminator does not respond, so it is high. A wider
+window would raise the release level above the baseline at 2 fC (note 2.7).
+The miss is listed in ``signoff/pending`` under the project key
+``second_pulse``.
+
+6.7 OpenROAD flow of the controller
+-----------------------------------
+
+``flow/run.py`` takes ``rtl/trim_sar.sv`` through the stock flow of
+``$FLOW_HOME`` for ihp-sg13g2 with CORNERS = slow fast, a 5% derate and the
+settings of ``signoff help closing`` (fanout 8 on the clock tree, 0.48 and
+0.42 um tracks, fillers without decap cells), then times the routed design
+with one Liberty corner loaded at a time and the flow's SPEF. Three faults
+were met. KLayout's minimal deck gave 15 violations on the 106 um block, all
+of them global density and coverage rules that a block this small cannot
+meet alone and that the chip's fill settles, so ``flow.violations`` counts
+every other rule of that deck, the router's markers, antennas and the slew,
+capacitance and fanout limits at both corners. DOUT, asynchronous, first left
+the synchroniser's first stage unconstrained in the flow's check, and it now
+has a 2 ns bound with no hold check. OpenSTA's ``worst_slack_cmd`` returns
+seconds and printed zeros, so the script uses ``worst_slack``.

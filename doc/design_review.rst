@@ -43,7 +43,7 @@ not yet been made at every corner, the column says so.
      - M1 near gm/Id 20, the top source on its own low-gm/Id line (VBT), every
        bias line RC-filtered inside its block, ENC taken from ``.noise`` of
        the whole chain.
-     - ``enc`` at every corner; ``model_enc`` once the model is built.
+     - ``enc`` at every corner; ``model_enc`` at every corner.
    * - R4
      - RC products grow 1.21 times at the slow corners and the preamp's
        closed-loop rise was not counted, so walk reaches 7.3 to 8.5 ns.
@@ -426,7 +426,8 @@ reading and numpy calculation on the plan's idealised chain.
        mismatch sample (design note 2.12), and the one-shot re-arms only
        after DOUT has been low for a set time (3.11).
      - The project row ``retrigger`` (a seeded case of that sample at
-       ss_cold) and the release runs of design note 2.12.
+       ss_cold), the release runs of design note 2.12, and the model's
+       chance of a second pulse at every corner (note 6.6).
    * - A3
      - The bench's current cut sets DOUT's time over threshold, and so the
        datasheet's dead time.
@@ -443,7 +444,8 @@ reading and numpy calculation on the plan's idealised chain.
        before trim is 1.8 fC sigma (design note 1.10), and the trim bench
        prints its range and LSB in fC at each corner.
      - ``trim`` (``range_fc``, ``lsb_fc``) at every corner,
-       ``offset_pre_spread`` over the samples.
+       ``offset_pre_spread`` over the samples, and ``make dispersion`` for
+       the share of channels out of range at each corner.
    * - A5
      - The CI budget of the plan's section 5 came to about 250 core-minutes.
      - blocks every landing on two cores
@@ -552,7 +554,9 @@ schematics, and of the two drawn blocks alone).
        DIN with a 30 ns dropout at every corner.
    * - R3, K4, A1
      - ``enc``: 1146 to 1642 e, missed at ff_hot, and 1644 e at the crossing
-       of ss transistors and low passives at 70 C; listed.
+       of ss transistors and low passives at 70 C; listed. ``model_enc``:
+       the model within 0.11 to 1.14% of the transistors at every corner;
+       met. The planted top-source wiring fault takes it to 16.3 to 17.9%.
    * - R4, K3
      - ``walk``: 6.77 to 9.29 ns, met at ff_cold only; listed.
    * - R5, R9
@@ -562,6 +566,9 @@ schematics, and of the two drawn blocks alone).
        samples, every one of which reached its operating point. Range
        14.1 to 16.0 fC and LSB 0.22 to 0.25 fC at the corners; spread before
        trim 1.79 fC sigma. The logic bench's rounding case passes.
+       ``make dispersion`` over 20,000 channels: no code saturates at four
+       corners and 0.005% at ff_cold; 99.87% of channels within 0.29 fC after
+       trim (datasheet section 4.4).
    * - K5, K6
      - ``trim`` (``offset_held_fc``): at most 0.16 fC at the corners (ss_hot)
        and 0.48 fC on the worst of 30 samples (sample 6); met. Offset before
@@ -576,7 +583,10 @@ schematics, and of the two drawn blocks alone).
      - ``power``: 1.91 mW at tt.
    * - A2, B3-1
      - ``retrigger``: one OUT pulse at ss_cold for the recorded release that
-       fires DOUT again.
+       fires DOUT again. The model's chance of a second OUT pulse per 500 fC
+       hit with the current uncut is at most 2e-5 with each corner's own
+       window, and 0.20% at ff_hot with the narrowest window of the samples,
+       over the design's 0.1%; listed as ``second_pulse``.
    * - A3
      - ``tot`` outside CI: 0.06 to 8.08 us over 5 to 500 fC at tt, in the
        datasheet.

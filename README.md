@@ -46,8 +46,9 @@ ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not 
 | Controller outputs unknown after reset | 0 | 0 | | met |
 | Discriminator alone, extracted (disc.toml) | 3 pulses | 3 | 3 at every corner | met |
 | DAC alone, extracted (trimdac.toml) | no wrong step | 0 | 0 at every corner | met |
-| Model's ENC against the transistors' | within 15% | | | model not built, pending |
-| Controller slack and violations, routed | slack at least 0, no violation | | | flow not built, pending |
+| Model's ENC against the transistors' | within 15% | 0.11% | 1.14% (ff_cold) | met |
+| Controller's worst slack, routed, slow and fast corners with 5% derate | at least 0 ns | | 0.35 ns (slow), 0.12 ns (fast) | met |
+| Controller's routing and DRC violations | 0 | 0 | | met |
 
 Walk is 7.88 ns at tt, 9.29 ns at ss_hot, 8.62 ns at ss_cold, 7.77 ns at ff_hot and 6.77 ns at ff_cold.
 Before trim the samples needed codes 19 to 44 of the DAC's 64, whose step is 0.22 to 0.25 fC at the corners
@@ -78,15 +79,29 @@ of the channel at the typical corner side by side on the machine's cores, printi
 time. `make test` runs what CI runs: the build, `signoff run` on every configuration in `signoff/` with each
 one's processor time, the list of open items in `signoff/pending`, and the project's own tests (`pytest`).
 `make crossings` runs each block's shortest bench at the crossings of passives against transistors in
-`benches/outside.toml`, outside CI.
+`benches/outside.toml`, outside CI. After `make signoff`, `make dispersion` runs the model over 20,000 channels
+with the spreads of that run's mismatch samples, and `make curves` runs the time over threshold with the
+detector's current uncut and draws the datasheet's curves into `doc/`.
+
+## 4 Model and flow
+
+`model/` holds the channel's Python model. Its bench (`model` in `signoff/bhidra.toml`, `python3
+model/bench.py`) runs the blocks at the corner through their own decks: the preamplifier and shaper in AC and
+noise, the shaper alone driven at PO, and the discriminator and DAC for their window, their code steps and their
+delays. It fits the chain's poles and zero and the series and parallel noise at IN, computes ENC, walk, the
+residual offset after trim, the tail and its fit, and the chance of a second pulse at DOUT's release, and
+compares its ENC with the whole channel's `.noise` in the same run (`model.enc_err_pct`). `flow/run.py` (`make
+flow`) takes the trim controller through the kit's stock OpenROAD flow to a routed block and prints its slack at
+the slow and fast corners and its violations.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line
 of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the channel's verdict is SIGNOFF OPEN.
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen, KLayout's Python module in
-`$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
+`$PYTHON_EXE`, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD, Yosys and KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
 
-## 4 Run times and CI cost
+## 5 Run times and CI cost
 
 The table gives each bench's wall time per corner or sample in the run above, read from the first and last
 file of each run folder, with the spec check running eight benches at once on eight cores, so a wall time
@@ -109,7 +124,7 @@ The processor time of `signoff run`, measured with `/usr/bin/time` over each run
 126.1 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
 The channel's run took 16.4 minutes on eight cores. `.ci/run` prints these figures and its own time at the end.
 
-## 5 Folders
+## 6 Folders
 
 The folders follow the blocks and their views.
 
@@ -119,6 +134,8 @@ The folders follow the blocks and their views.
 | `rtl/` | the trim controller and its d_cosim wrapper |
 | `layout/` | the layout scripts of the discriminator and the DAC, and the picture script |
 | `benches/` | decks, command benches, the measurement code behind them, and `outside.toml` for runs outside CI |
+| `model/` | the channel's model, its bench and the dispersion over many channels |
+| `flow/` | the trim controller's OpenROAD flow script, settings and constraints |
 | `signoff/` | the configurations, the copies of the locked limits, and `pending` |
 | `tests/` | the project's own tests, with `cases/`, `fixtures/`, `faults/` and the controller's benches in `logic/` |
-| `doc/` | datasheet, design review table, design notes and layout pictures |
+| `doc/` | datasheet, design review table, design notes, plots and the script that draws the curves |
