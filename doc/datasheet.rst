@@ -468,7 +468,7 @@ current uncut, comes from Rice's rate of up-crossings of SO's noise (from
 release level, receding at the tail's slope there (design note 6.6). The
 design's bound is 0.1% of hits for a second OUT pulse. With each corner's
 own window it is at most 2e-5 (ff_cold). With the narrowest window of the 30
-samples, 1.09 fC, it is 0.20% at ff_hot and at most 0.014% elsewhere, over
+samples, 1.09 fC, it is 0.20% at ff_hot and at most 0.0022% elsewhere, over
 the bound at ff_hot. That row is open (``second_pulse`` in
 ``signoff/pending``). For 100 fC it is below 1e-8 at every corner.
 

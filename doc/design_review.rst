@@ -537,8 +537,8 @@ small device decks of the kit's models.
 7 State of the covering runs
 ============================
 
-The table gives what ``make signoff`` on this revision showed for each
-finding (``signoff run`` of the channel at five corners and 30 mismatch
+The table gives what ``.ci/run`` on a clean clone of this revision showed
+for each finding (``signoff run`` of the channel at five corners and 30 mismatch
 samples, with the extracted discriminator and DAC and the other blocks as
 schematics, and of the two drawn blocks alone).
 
@@ -577,8 +577,11 @@ schematics, and of the two drawn blocks alone).
      - ``startup``: 5.9 to 8.7 us with DOUT low. The logic's reset bench
        passes.
    * - R11, K1, A5
-     - 126.1 core-minutes of ``signoff run`` over the three configurations,
-       16.4 minutes on eight cores for the channel.
+     - 164.5 core-minutes of ``signoff run`` over the three configurations
+       in ``.ci/run`` on a clean clone, 22.3 minutes on eight cores for the
+       channel, over the 150 core-minutes allowed on a machine that ran the
+       same bench 1.3 times slower than two hours before; listed as
+       ``ci_cost``.
    * - R12
      - ``power``: 1.91 mW at tt.
    * - A2, B3-1

@@ -17,9 +17,9 @@ The figure that matters most is threshold uniformity after trim.
 
 ## 1 Results
 
-The table gives every row of the specification and the project's own rows, from `make signoff` on this
-revision (`signoff run` over `signoff/bhidra.toml`, `signoff/disc.toml` and `signoff/trimdac.toml`), the run
-that `.ci/run` repeats. The channel's rows run on the extracted discriminator and trim DAC, whose layouts are
+The table gives every row of the specification and the project's own rows, from `.ci/run` on a clean clone of
+this revision (`signoff run` over `signoff/bhidra.toml`, `signoff/disc.toml` and `signoff/trimdac.toml`, the
+run that `make signoff` makes). The channel's rows run on the extracted discriminator and trim DAC, whose layouts are
 drawn, and on the schematic of every other block. The worst column gives the worst of the five corners (tt,
 ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not met stand in `signoff/pending`.
 
@@ -49,8 +49,9 @@ ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not 
 | Model's ENC against the transistors' | within 15% | 0.11% | 1.14% (ff_cold) | met |
 | Controller's worst slack, routed, slow and fast corners with 5% derate | at least 0 ns | | 0.35 ns (slow), 0.12 ns (fast) | met |
 | Controller's routing and DRC violations | 0 | 0 | | met |
+| Second OUT pulse per 500 fC hit, model, current uncut (project bound) | at most 0.1% | 7e-6 | 0.20% (ff_hot, narrowest window of the samples) | missed, pending |
 
-Walk is 7.88 ns at tt, 9.29 ns at ss_hot, 8.62 ns at ss_cold, 7.77 ns at ff_hot and 6.77 ns at ff_cold.
+Walk is 7.88 ns at tt, 9.29 ns at ss_hot, 8.61 ns at ss_cold, 7.77 ns at ff_hot and 6.77 ns at ff_cold.
 Before trim the samples needed codes 19 to 44 of the DAC's 64, whose step is 0.22 to 0.25 fC at the corners
 and whose range is 14.1 to 16.0 fC. The offset before trim at the five corners, with no mismatch, is 0.05 to
 0.25 fC. The trim search runs at 20 MHz.
@@ -103,26 +104,34 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netg
 
 ## 5 Run times and CI cost
 
-The table gives each bench's wall time per corner or sample in the run above, read from the first and last
-file of each run folder, with the spec check running eight benches at once on eight cores, so a wall time
-is close to one core's time.
+The table gives each bench's wall time per corner or sample in the `.ci/run` of this revision on a clean
+clone, read from the first and last file of each run folder, with the spec check running eight benches at once
+on eight cores, so a wall time is close to one core's time.
 
 | Bench | Run time per corner or sample |
 |---|---|
-| enc, tail, linearity, stability | 16 to 32 s |
-| oneshot | 9 s |
-| startup | 37 to 43 s |
-| power | 25 s (tt only) |
-| retrigger | 3 s (ss_cold only) |
-| walk | 102 to 134 s |
-| trim | 115 s at tt, 168 to 188 s at the other corners, 127 to 180 s a mismatch sample |
-| chain | 141 to 157 s |
-| disc, trimdac (extracted, with DRC, LVS and extraction) | 31 and 18 s for a configuration's benches |
+| enc, tail | 18 to 28 s |
+| linearity, stability | 32 to 54 s |
+| oneshot | 13 to 15 s |
+| startup | 63 to 81 s |
+| power | 41 s (tt only) |
+| retrigger | 5 s (ss_cold only) |
+| model | 51 to 62 s |
+| walk | 102 to 144 s |
+| trim | 143 to 275 s at the corners, 122 to 232 s a mismatch sample |
+| chain | 229 to 262 s |
+| flow | 96 s (once) |
+| disc, trimdac (extracted, with DRC, LVS and extraction) | 45 and 29 s for a configuration's benches |
 
-The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, is
-122.1 core-minutes for `signoff/bhidra.toml`, 2.4 for `signoff/disc.toml` and 1.6 for `signoff/trimdac.toml`,
-126.1 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
-The channel's run took 16.4 minutes on eight cores. `.ci/run` prints these figures and its own time at the end.
+The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, was
+158.4 core-minutes for `signoff/bhidra.toml`, 3.6 for `signoff/disc.toml` and 2.6 for `signoff/trimdac.toml`,
+164.5 core-minutes in all. That is over the 150 core-minutes that a two-core machine needs for CI's 120-minute
+cap, and the item stands open in `signoff/pending` as `ci_cost`. The machine ran slowly that day: the `enc`
+bench alone took 35 to 37 s of processor time against 27 s two hours before, and a `make signoff`
+40 minutes earlier measured 153.1 core-minutes for nearly the same work. The channel's run took 22.3 minutes on
+eight cores and `.ci/run` 1,417 s. `.ci/run` prints these figures and its own time at the end. The model bench
+and its planted fault add about 10 core-minutes and the flow about 2; the trim decks were made cheaper for them
+(design note 4.5), and the search transient, about half of each mismatch sample, is the next lever.
 
 ## 6 Folders
 
