@@ -577,8 +577,8 @@ schematics, and of the two drawn blocks alone).
      - ``startup``: 5.9 to 8.7 us with DOUT low. The logic's reset bench
        passes.
    * - R11, K1, A5
-     - 164.5 core-minutes of ``signoff run`` over the three configurations
-       in ``.ci/run`` on a clean clone, 22.3 minutes on eight cores for the
+     - 165.4 core-minutes of ``signoff run`` over the three configurations
+       in ``.ci/run`` on a clean clone, 22.2 minutes on eight cores for the
        channel, over the 150 core-minutes allowed on a machine that ran the
        same bench 1.3 times slower than two hours before; listed as
        ``ci_cost``.

@@ -124,12 +124,12 @@ on eight cores, so a wall time is close to one core's time.
 | disc, trimdac (extracted, with DRC, LVS and extraction) | 45 and 29 s for a configuration's benches |
 
 The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, was
-158.4 core-minutes for `signoff/bhidra.toml`, 3.6 for `signoff/disc.toml` and 2.6 for `signoff/trimdac.toml`,
-164.5 core-minutes in all. That is over the 150 core-minutes that a two-core machine needs for CI's 120-minute
+158.2 core-minutes for `signoff/bhidra.toml`, 4.1 for `signoff/disc.toml` and 3.1 for `signoff/trimdac.toml`,
+165.4 core-minutes in all (164.5 in the run before it). That is over the 150 core-minutes that a two-core machine needs for CI's 120-minute
 cap, and the item stands open in `signoff/pending` as `ci_cost`. The machine ran slowly that day: the `enc`
 bench alone took 35 to 37 s of processor time against 27 s two hours before, and a `make signoff`
-40 minutes earlier measured 153.1 core-minutes for nearly the same work. The channel's run took 22.3 minutes on
-eight cores and `.ci/run` 1,417 s. `.ci/run` prints these figures and its own time at the end. The model bench
+40 minutes earlier measured 153.1 core-minutes for nearly the same work. The channel's run took 22.2 minutes on
+eight cores and `.ci/run` 1,426 s. `.ci/run` prints these figures and its own time at the end. The model bench
 and its planted fault add about 10 core-minutes and the flow about 2; the trim decks were made cheaper for them
 (design note 4.5), and the search transient, about half of each mismatch sample, is the next lever.
 
