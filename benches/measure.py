@@ -8,6 +8,7 @@ stops with a non-zero exit instead of printing a figure.
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +74,26 @@ def read_figures(path):
             raise MeasureError(f"{path}:{number}: no '=' in '{line.strip()}'")
         try:
             figures[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    return figures
+
+
+LOGGED_FIGURE = re.compile(r"([a-z_0-9]+) = (.*)")
+
+
+def read_logged_figures(path):
+    """Figures of a bench's log, 'name = number' lines among its messages."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = LOGGED_FIGURE.fullmatch(line.strip())
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
     return figures

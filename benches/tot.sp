@@ -12,7 +12,7 @@ Vsup     vdd   0     {vdd}
 Vhalf    half  0     {vdd/2}
 Xhit     tube  0     hit q={charge} td=50n tcut=1
 
-.save v(dout) v(half) v(vbl) v(xch.so) v(out)
+.save v(dout) v(half) v(vbl) v(xch.so)
 .options method=gear reltol=1e-4
 .control
 

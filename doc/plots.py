@@ -19,27 +19,12 @@ import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 WALK_CHARGES = (5, 10, 20, 50, 100, 200, 500)
-FIGURE = re.compile(r"([a-z_0-9]+) = (.*)")
 SIZE = (5.6, 3.6)
 DPI = 110
 
 
 class PlotError(ValueError):
     pass
-
-
-def figures(path):
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    result = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.fullmatch(line.strip())
-        if match:
-            try:
-                result[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PlotError(f"{path}: not a number in '{line.strip()}'") from None
-    return result
 
 
 def save(figure, path, source):
@@ -74,7 +59,7 @@ def shaper_output(tot, out):
 def delay_against_charge(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        values = figures(spec / "walk" / corner / "post.log")
+        values = measure.read_logged_figures(spec / "walk" / corner / "post.log")
         delays = [values[f"delay_{charge}f_ns"] for charge in WALK_CHARGES]
         axes.plot(WALK_CHARGES, delays, marker="o", label=f"{corner}, walk {max(delays) - min(delays):.2f} ns")
     axes.set_xscale("log")
@@ -88,14 +73,14 @@ def delay_against_charge(spec, out):
 def enc_against_capacitance(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        model = figures(spec / "model" / corner / "command.log")
+        model = measure.read_logged_figures(spec / "model" / corner / "command.log")
         points = sorted((float(name[4:-4]), value) for name, value in model.items()
                         if re.fullmatch(r"enc_\d+pf_e", name))
         if len(points) < 3:
             raise PlotError(f"the model at {corner} gives {len(points)} points of ENC")
         capacitance, enc = zip(*points)
         line, = axes.plot(capacitance, enc, label=f"model, {corner}")
-        transistor = figures(spec / "enc" / corner / "post.log")["enc_e"]
+        transistor = measure.read_logged_figures(spec / "enc" / corner / "post.log")["enc_e"]
         axes.plot([10], [transistor], marker="s", color=line.get_color(), linestyle="none")
     axes.axhline(1500, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("tube capacitance (pF), 470 pF coupling")
@@ -110,7 +95,7 @@ def offset_before_after(spec, out):
                    key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if len(paths) < 10:
         raise PlotError(f"{len(paths)} trim samples, fewer than 10")
-    rows = [figures(path) for path in paths]
+    rows = [measure.read_logged_figures(path) for path in paths]
     numbers = [int(path.parent.name.rsplit("_", 1)[1]) for path in paths]
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(numbers, [row["pre_offset_fc"] for row in rows], "o", label="before trim, mid code")

@@ -74,12 +74,17 @@ def front_end(folder, header):
     }
 
 
+def whole_chain(front, tube_c=detector.TUBE_C):
+    """IN to SO, with the preamplifier's rise for the tube's capacitance."""
+    preamp = chain.with_detector(front["preamp"], front["noise"].input_c, detector.detector_c(tube_c),
+                                 detector.detector_c(), RISE_POLE)
+    return chain.cascade(preamp, front["pole_zero"])
+
+
 def so_noise(front, frequency, tube_c=detector.TUBE_C):
     """SO's noise density: the input's noise through the chain, and the shaper's own."""
     detector_c = detector.detector_c(tube_c)
-    preamp = chain.with_detector(front["preamp"], front["noise"].input_c, detector_c,
-                                 detector.detector_c(), RISE_POLE)
-    whole = chain.cascade(preamp, front["pole_zero"])
+    whole = whole_chain(front, tube_c)
     at_input = front["noise"].current_density(frequency, detector_c) + front["parallel_flicker"] / frequency
     shaper_frequency, shaper_density = front["shaper_noise"]
     own = np.exp(np.interp(np.log(frequency), np.log(shaper_frequency), np.log(shaper_density)))
@@ -195,9 +200,8 @@ def offset(disc, gain, sigma):
 # Second pulse at DOUT's release
 # ============================================================================
 
-def second_pulse(whole, gain, disc, channel):
+def second_pulse(whole, gain, disc, sigma, sigma_slope):
     window_fc = (disc["release_v"] - disc["fire_v"]) / gain * 1e15
-    sigma, sigma_slope = release.noise_moments(channel["frequency"], channel["so_noise"])
     figures = {"window_fc": window_fc, "noise_mv": sigma * 1e3}
     for charge in LONG_CHARGES:
         time, distance = pulse(whole, charge, LONG_SPAN, step=0.5e-9)
@@ -231,14 +235,13 @@ def main():
     front = front_end(folder, header)
     enc, gain = model_enc(front)
     channel = blocks.channel_enc(folder, header, GAIN_CHARGE)
-    transistor_enc = math.sqrt(chain.integrate(channel["frequency"], channel["so_noise"])) / (
-        channel["gain_v_per_c"] * chain.ELECTRON)
+    sigma, sigma_slope = release.noise_moments(channel["frequency"], channel["so_noise"])
+    transistor_enc = sigma / (channel["gain_v_per_c"] * chain.ELECTRON)
 
-    _, whole = so_noise(front, np.array([1e6]))
+    whole = whole_chain(front)
     disc = blocks.disc_static(folder, header, front["vbl_v"])
     walk_figures = walk(folder, header, whole, gain, disc, front["vbl_v"])
     tail_pct, taus, tail_parts = tail(whole)
-    sigma = release.noise_moments(channel["frequency"], channel["so_noise"])[0]
 
     figures = {
         "enc_err_pct": error_pct(enc, transistor_enc),
@@ -270,7 +273,7 @@ def main():
         figures[f"tail_tau{index + 1}_ns"] = tau * 1e9
     for name, part in zip(("fast", "middle", "slow"), tail_parts):
         figures[f"tail_{name}_pct"] = part
-    figures.update(second_pulse(whole, gain, disc, channel))
+    figures.update(second_pulse(whole, gain, disc, sigma, sigma_slope))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -3,7 +3,6 @@
 # dispersion.py  threshold dispersion over many channels
 # ----------------------------------------------------------------------------
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -21,31 +20,12 @@ SEED = 1
 LIMIT_FC = 0.5
 
 
-FIGURE = re.compile(r"([a-z_0-9]+) = (.*)")
-
-
-def figures(path):
-    """Figures of a bench's command log; its other lines are the bench's messages."""
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file; run make signoff first")
-    result = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        match = FIGURE.fullmatch(line.strip())
-        if not match:
-            continue
-        try:
-            result[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    return result
-
-
 def read_run(spec):
     """The trim bench's corners and mismatch samples, and the model's noise, from one sign-off run."""
     corners = {}
     for corner in CORNERS:
-        trim_figures = figures(spec / "trim" / corner / "command.log")
-        model_figures = figures(spec / "model" / corner / "command.log")
+        trim_figures = measure.read_logged_figures(spec / "trim" / corner / "command.log")
+        model_figures = measure.read_logged_figures(spec / "model" / corner / "command.log")
         corners[corner] = {
             "range_fc": trim_figures["range_fc"],
             "pre_offset_fc": trim_figures["pre_offset_fc"],
@@ -54,7 +34,7 @@ def read_run(spec):
     samples = sorted((spec / "trim").glob("tt_sample_*/command.log"))
     if len(samples) < 10:
         raise ModelError(f"{spec / 'trim'} holds {len(samples)} mismatch samples, fewer than 10")
-    rows = [figures(path) for path in samples]
+    rows = [measure.read_logged_figures(path) for path in samples]
     lsbs = np.array([row["lsb_fc"] for row in rows if "lsb_fc" in row])
     if lsbs.size < 5:
         raise ModelError("fewer than 5 samples give a step")
