@@ -11,7 +11,7 @@ startup: supply ramp to a quiet channel
 Vsup     vdd   0     pwl(0 0 1u {vdd})
 
 .control
-tran 20n 80u uic
+tran 100n 80u uic
 wrdata startup.txt v(xch.so) v(dout) v(vdd)
 .endc
 .end

@@ -27,22 +27,6 @@ TRIM_TEMP = 27
 SAMPLE_EXTREMES = ((1.08, 70), (1.32, -10))
 
 
-def held_offsets(folder, points, code):
-    """Offsets of a held code at other supplies and temperatures, in fC.
-
-    Each point is (header, gain), and a gain of None is measured here.
-    """
-    offsets = []
-    for index, (header, gain) in enumerate(points):
-        if gain is None:
-            gain, fire = trimrun.held_trip(folder, header, code, f"held{index}")
-        else:
-            fire = trimrun.trip_points(folder, header, code, 0, f"held{index}", release=False,
-                                       span=trimrun.TRIMMED_SPAN)
-        offsets.append(abs(fire) / gain)
-    return offsets
-
-
 def main():
     folder = Path(spicerun.environment("SIGNOFF_DIR"))
     header = spicerun.corner_header()
@@ -53,37 +37,36 @@ def main():
     gain, noise_pair = trimrun.gain_and_noise(folder, header)
     to_fc = 1.0 / gain
 
-    # before trim: mid code, hysteresis off
-    fire = trimrun.trip_points(folder, header, MID_CODE, 0, "pre", release=False, step=REPORT_STEP)
-
     code = trimrun.search(folder, header, noise_pair)
 
-    # after trim: the found code, hysteresis off, then on
-    fire_off = trimrun.trip_points(folder, header, code, 0, "post", release=False,
-                                   span=trimrun.TRIMMED_SPAN)
-    fire_on, release_on = trimrun.trip_points(folder, header, code, 1, "hyst",
-                                              span=trimrun.TRIMMED_SPAN, step=REPORT_STEP)
-    offset = abs(fire_off) * to_fc
-
-    # code found at room temperature, held at the corner or the range's ends
+    # code found at room temperature, to be held at the corner
     at_room = (vdd, temp) == (TRIM_VDD, TRIM_TEMP)
-    if sample:
-        extremes = [(spicerun.corner_header(vdd=end_vdd, temp=end_temp), None)
-                    for end_vdd, end_temp in SAMPLE_EXTREMES]
-        held = max(held_offsets(folder, extremes, code) + [offset])
-    elif at_room:
-        held = offset
-    else:
+    if not sample and not at_room:
         room = spicerun.corner_header(vdd=TRIM_VDD, temp=TRIM_TEMP)
         room_code = trimrun.search(folder, room, noise_pair, name="room_search")
-        held = max(held_offsets(folder, [(header, gain)], room_code))
+
+    # Every trip in one deck: the mid code before trim, hysteresis off, a
+    # corner's room code and end codes, then the found code with hysteresis
+    # off and on, and a sample's code held at the supply and temperature ends
+    others = [("fire_pre", MID_CODE, trimrun.TRIP_SPAN, REPORT_STEP)]
+    if not sample:
+        if not at_room:
+            others.append(("fire_room", room_code, trimrun.TRIMMED_SPAN, trimrun.TRIP_STEP))
+        others += [(f"fire_end{end}", end, RANGE_SPAN, RANGE_STEP) for end in END_CODES]
+    ends = SAMPLE_EXTREMES if sample else ()
+    trips, held_ends = trimrun.found_code_trips(folder, header, code, vdd, others, ends,
+                                                hyst_step=REPORT_STEP)
+    fire = trips["fire_pre"]
+    fire_off, fire_on, release_on = trips["fire_off"], trips["fire_on"], trips["release_on"]
+    offset = abs(fire_off) * to_fc
+    if sample or at_room:
+        held = max([abs(end_fire) / end_gain for end_gain, end_fire in held_ends] + [offset])
+    else:
+        held = abs(trips["fire_room"]) * to_fc
 
     # trim range at the corner, from the two end codes
     if not sample:
-        ends = [trimrun.trip_points(folder, header, end, 0, f"end{end}", release=False,
-                                   span=RANGE_SPAN, step=RANGE_STEP)
-                for end in END_CODES]
-        span_fc = abs(ends[1] - ends[0]) * to_fc
+        span_fc = abs(trips[f"fire_end{END_CODES[1]}"] - trips[f"fire_end{END_CODES[0]}"]) * to_fc
 
     figures = {
         "gain_mv_fc": gain * 1e3,

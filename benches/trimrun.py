@@ -10,8 +10,12 @@ import measure
 import spicerun
 
 ROOT = spicerun.ROOT
-HIT_START = 50e-9
 Q_GAIN = 10e-15
+
+# Gain hit, with the transient ending 40 ns after it starts, about 20 ns
+# after SO's peak at the slowest corner
+HIT_START = 20e-9
+GAIN_STOP = HIT_START + 40e-9
 
 # Trip points: one sweep from the quiet side over the span. A coarse sweep
 # followed by a fine one started at the crossing needed a fresh operating
@@ -24,8 +28,8 @@ TRIP_STEP = 1e-4
 
 # Search timing at 20 MHz
 CLOCK_PERIOD = 50e-9
-RESET_END = 0.4e-6
-START_AT = 0.7e-6
+RESET_END = 0.2e-6
+START_AT = 0.4e-6
 BUSY_CYCLES = 6 * (4 + 16)
 SEARCH_CYCLES = BUSY_CYCLES + 4
 
@@ -41,6 +45,11 @@ COSIM_ATTEMPTS = (
     ("", 1.7e-9),
     ("", 1.3e-9),
 )
+# A search also loosens the charge tolerance to 0.1 pC, which took a search
+# at tt from 60 s to 36 s. Only the code leaves a search. The same tolerance
+# lost two of the one-shot's three pulses in the chain deck while DOUT's
+# edges stayed within 1 ns (design note 4.6), so no deck that reads OUT uses it.
+SEARCH_ATTEMPTS = ((".options reltol=1e-3 chgtol=1e-13", None),) + COSIM_ATTEMPTS
 RETRIED = ("time reversal", "timestep too small")
 
 SEARCH_NODES = ["search", "dout", "vdd", "half"] + [f"trim{bit}" for bit in range(5, -1, -1)]
@@ -48,7 +57,7 @@ SEARCH_NODES = ["search", "dout", "vdd", "half"] + [f"trim{bit}" for bit in rang
 # Before a search the threshold sits this far below the baseline, where
 # DOUT is low and the latch has one state, until IDLE_END
 QUIET_VTH = 50e-3
-IDLE_END = 0.4e-6
+IDLE_END = 0.2e-6
 
 # Operating point: option sets tried in turn on a deck with static pins
 # Direct iterations from nothing fail on the whole channel and cost 500
@@ -214,7 +223,7 @@ def gain_and_noise(folder, header, name="gain"):
         f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
         "Inoise tube  0  dc 0 ac 1",
         ".control",
-        "tran 0.1n 100n 0 0.5n",
+        f"tran 0.1n {GAIN_STOP:g} 0 0.5n",
         f"wrdata {name}.txt v(xch.so) v(vbl)",
         "noise v(xch.ta,xch.tb) inoise dec 20 1k 10G",
         "setplot noise1",
@@ -227,67 +236,85 @@ def gain_and_noise(folder, header, name="gain"):
     return gain, measure.noise_rms(frequency, density)
 
 
-def held_trip(folder, header, code, name):
-    """Charge gain (V/fC) and firing trip (V) of a held code, in one deck.
+def trip_lines(name, label, span, step, release=False):
+    """Control lines for one trip of DOUT, written to `name`.txt as `label`.
 
-    The gain comes from a 10 fC hit with the threshold 5 mV off, and the trip
-    from a sweep of the threshold with hysteresis off, as trip_points does.
+    A fire is swept from +span down, where DOUT starts low, and a release
+    from -span up, where it starts high.
     """
+    sign = -1 if release else 1
+    return [
+        f"dc vth {sign * span:g} {-sign * span:g} {-sign * step:g}",
+        f"meas dc {label} find v-sweep when v(dout)=v(half) cross=1",
+        f"echo \"{label} = $&{label}\" >> {name}.txt",
+    ]
+
+
+def code_lines(code, vdd):
+    """Control lines that set the static pins to `code`."""
+    return [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
+
+
+def supply_lines(code, vdd, temp):
+    """Control lines that move the static pins' deck to another supply and temperature."""
+    return [
+        f"option temp={temp:g}",
+        f"alter vsup dc={vdd:g}",
+        f"alter vhalf dc={vdd / 2:g}",
+        "alter vhyst dc=0",
+        "alter vsrch dc=0",
+        *code_lines(code, vdd),
+    ]
+
+
+def found_code_trips(folder, header, code, vdd, others=(), ends=(), hyst_step=TRIP_STEP,
+                     name="trips"):
+    """Every trip of a run after its search, in one deck, which saves a
+    netlist expansion a sweep.
+
+    At the run's own supply `vdd` and temperature: the found code's firing
+    trip with hysteresis off, its firing and release trips with hysteresis
+    on, and the firing trip of each (label, code, span, step) of `others`
+    with hysteresis off (all in V). Then at each (vdd, temp) of `ends`, with
+    hysteresis off: the charge gain of a 10 fC hit (V/fC) with the threshold
+    5 mV off, and the found code's firing trip. Returns the figures by label
+    (fire_off, fire_on, release_on and the others' labels) and a list of
+    (gain, fire) for the ends.
+    """
+    lines = [
+        f"echo \"code = {code}\" > {name}.txt",
+        *trip_lines(name, "fire_off", TRIMMED_SPAN, TRIP_STEP),
+        f"alter vhyst dc={vdd:g}",
+        *trip_lines(name, "fire_on", TRIMMED_SPAN, hyst_step),
+        *trip_lines(name, "release_on", TRIMMED_SPAN, hyst_step, release=True),
+        "alter vhyst dc=0",
+    ]
+    for label, other, span, step in others:
+        lines += [*code_lines(other, vdd), *trip_lines(name, label, span, step)]
+    for index, (end_vdd, end_temp) in enumerate(ends):
+        lines += [
+            *supply_lines(code, end_vdd, end_temp),
+            "alter vth dc=5m",
+            f"tran 0.1n {GAIN_STOP:g} 0 0.5n",
+            f"wrdata {name}_gain{index}.txt v(xch.so) v(vbl)",
+            *trip_lines(name, f"fire_end{index}", TRIMMED_SPAN, TRIP_STEP),
+        ]
     body = "\n".join([
-        ".param noise_rms=0 vth=5m vth_at=0",
+        ".param noise_rms=0 vth=0 vth_at=0",
         static_pins(code, 0),
         "Vsup   vdd   0  {vdd}",
         "Vhalf  half  0  {vdd/2}",
         f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
         ".save v(xch.so) v(vbl) v(dout) v(half)",
         ".control",
-        "tran 0.1n 100n 0 0.5n",
-        f"wrdata {name}_gain.txt v(xch.so) v(vbl)",
-        f"dc vth {TRIMMED_SPAN:g} {-TRIMMED_SPAN:g} {-TRIP_STEP:g}",
-        "meas dc fire find v-sweep when v(dout)=v(half) cross=1",
-        f"echo \"fire = $&fire\" > {name}.txt",
-        ".endc",
-    ])
-    run_static(folder, name, f"held code {code}", body, header)
-    gain = read_gain(Path(folder) / f"{name}_gain.txt")
-    return gain, measure.read_figures(Path(folder) / f"{name}.txt")["fire"]
-
-
-def trip_points(folder, header, code, hyst, name, release=True, span=TRIP_SPAN, step=TRIP_STEP):
-    """Vth at which DOUT fires from quiet, and where it releases, in V.
-
-    DOUT fires when SO falls below VBL - vth, so the firing trip is the vth
-    reached sweeping down from the quiet side, and the release the one
-    reached sweeping back up. Without release, only the firing trip is run
-    and returned.
-    """
-    lines = [
-        f"dc vth {span:g} {-span:g} {-step:g}",
-        "meas dc fire find v-sweep when v(dout)=v(half) cross=1",
-        f"echo \"fire = $&fire\" >> {name}.txt",
-    ]
-    if release:
-        lines += [
-            f"dc vth {-span:g} {span:g} {step:g}",
-            "meas dc release find v-sweep when v(dout)=v(half) cross=1",
-            f"echo \"release = $&release\" >> {name}.txt",
-        ]
-    body = "\n".join([
-        ".param noise_rms=0 vth=0 vth_at=0",
-        static_pins(code, hyst),
-        "Vsup   vdd   0  {vdd}",
-        "Vhalf  half  0  {vdd/2}",
-        ".save v(dout) v(half)",
-        ".control",
-        f"echo \"code = {code}\" > {name}.txt",
         *lines,
         ".endc",
     ])
-    run_static(folder, name, f"trip points at code {code}", body, header)
+    run_static(folder, name, f"trip points of code {code}", body, header)
     figures = measure.read_figures(Path(folder) / f"{name}.txt")
-    if not release:
-        return figures["fire"]
-    return figures["fire"], figures["release"]
+    held = [(read_gain(Path(folder) / f"{name}_gain{index}.txt"), figures[f"fire_end{index}"])
+            for index in range(len(ends))]
+    return figures, held
 
 
 def stage_logic(folder, start_at=START_AT):
@@ -303,7 +330,7 @@ def stage_logic(folder, start_at=START_AT):
 def search(folder, header, noise, name="search"):
     """Run the trim search through the controller and return the code it leaves."""
     stage_logic(folder)
-    stop = search_end() + 0.2e-6
+    stop = busy_end() + CLOCK_PERIOD
     bits = [f"trim{bit}" for bit in range(5, -1, -1)]
     body = "\n".join([
         operating_point(folder, header),
@@ -326,18 +353,18 @@ def search(folder, header, noise, name="search"):
         f"echo \"vdd = $&vdd_end\" >> {name}.txt",
         ".endc",
     ])
-    run_cosim(folder, name, "trim search", body, header)
+    run_cosim(folder, name, "trim search", body, header, SEARCH_ATTEMPTS)
     return decode_code(measure.read_figures(Path(folder) / f"{name}.txt"))
 
 
-def run_cosim(folder, name, title, body, header):
+def run_cosim(folder, name, title, body, header, attempts=COSIM_ATTEMPTS):
     """Run a deck with the controller, whose tran line ends in TRAN_LIMIT.
 
     A run that stops on a time reversal or a step too small is run again with
     the next attempt's options, and the log says so. Any other error, or a
     stop at every attempt, raises.
     """
-    for options, max_step in COSIM_ATTEMPTS:
+    for options, max_step in attempts:
         limit = "" if max_step is None else f" 0 {max_step:g}"
         text = spicerun.deck(title, options + "\n" + body.replace("TRAN_LIMIT", limit), header)
         try:
@@ -354,7 +381,7 @@ def run_cosim(folder, name, title, body, header):
                                       "from which the controller cannot start") from failure
         if failure is None:
             return log
-        if not any(reason in log for reason in RETRIED) or (options, max_step) == COSIM_ATTEMPTS[-1]:
+        if not any(reason in log for reason in RETRIED) or (options, max_step) == attempts[-1]:
             raise failure
         print(f"{name}: {failure}; run again with the next options", file=sys.stderr)
 

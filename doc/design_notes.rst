@@ -710,6 +710,53 @@ ss_cold gave the sign-off run's figures again, but for walk at ss_cold,
 8.611 ns against 8.625 ns. The tail deck, changed alike, was first run in
 CI.
 
+4.6 Processor time of the search and the trip decks
+---------------------------------------------------
+
+Two clean-clone CI runs of one revision measured 164.5 and 165.4
+core-minutes of ``signoff run``, over the 150 allowed, and a ``make signoff``
+of the same revision the next day measured 117.2 core-minutes for the
+channel, so the machine's speed alone moves the figure by a third. Read
+from its run folders, the trim bench took about 60% of the channel's time,
+the chain 18% and the start-up 5%. A mismatch sample spent about half its
+time in the search's transient and a fifth in netlist expansion, about
+2.5 s for each of its eight decks. Processor times below are of single
+decks rerun under equal load (dev reruns, extracted discriminator and DAC).
+
+The search deck now runs at a charge tolerance of 0.1 pC (``chgtol=1e-13``)
+beside its reltol of 1e-3. The search of sample 1 at tt took 36 s instead of
+60 s, with 7,830 Newton iterations against 14,961 and 181 rejected steps
+against 905, and ended on the same code. In the ``trim`` bench at tt, the
+corners ss_hot, ff_hot and ff_cold and samples 1 to 8 gave the former run's
+codes and figures, except sample 4, whose residual is 0.113 fC at either of
+its two nearest codes and whose search now ends on the upper one. Sample 4's
+search stopped on a step too small at this tolerance and completed at the
+next attempt, as the retries provide. The chain deck at the same tolerance
+gave DOUT's edges within 1 ns but lost the one-shot's pulses for 5 and
+100 fC, whose re-arm integrates small charges, so the chain and every deck
+that reads OUT keep the configuration's tolerance. Only the code leaves a
+search, and the trip points at 1e-4 check it.
+
+Every trip after the search now runs in one deck: the found code with
+hysteresis off and on, the mid code before trim, a corner's room code and end
+codes, and a sample's code held at the supply and temperature ends. Between
+analyses the supply, the pins and the temperature move by ``alter`` and
+``option temp``, which ngspice applies to the PSP, rppd and cap_cmim models
+alike (an op of one device at 27 C moved to 70 C gave the current of a deck
+at 70 C to ten digits). That deck took 38 s against 49 s for the five decks
+it replaces, and gave their figures within 1e-4 fC. Narrower sweeps were
+tried first, over 1.8 fC before the whole span, and a hysteresis-on sweep
+that started 6 mV from the baseline fell back to a transient operating
+point at its firing trip, so every sweep keeps its span. The search now
+starts at 0.4 us, with the threshold at zero from 0.2 us, and stops one clock
+period after BUSY's expected fall. The gain decks' hit comes at 20 ns and
+their transient ends 40 ns after it, about 20 ns after SO's peak at the
+slowest corner.
+
+The ``startup`` deck's step limit went from 20 ns to 100 ns. It gave 7.30,
+8.72 and 8.56 us at tt, ss_hot and ss_cold against 7.25, 8.70 and 8.58 us,
+in 15 s of processor time against 40 s.
+
 5 Crossings outside CI
 ======================
 
