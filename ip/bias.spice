@@ -38,9 +38,9 @@ XMCP    VCP   VCP   VDD   VDD  sg13_lv_pmos w=0.5u l=1.5u  ng=1   as=0.17p ad=0.
 * temperature. The input fingers, in the shaper input's common-centroid
 * row, are sized for SUM - VBL of 0.17 mV at tt.
 XRBPF   VBP   VBPF  VSS  rppd w=1u l=37.46u b=39
-XCBPF   VDD   VBPF  cap_cmim w=36.44u l=36.44u
+XCBPF   VDD   VBPF  cap_cmim w=51.53u l=51.53u
 XRBNF   VBN   VBNF  VSS  rppd w=1u l=37.46u b=39
-XCBNF   VBNF  VSS   cap_cmim w=36.44u l=36.44u
+XCBNF   VBNF  VSS   cap_cmim w=51.53u l=51.53u
 XRCPF   VCP   VCPF  VSS  rppd w=1u l=37.46u b=39
 XCCPF   VDD   VCPF  cap_cmim w=36.44u l=36.44u
 XMBLT   FBL   VBPF  VDD   VDD  sg13_lv_pmos w=56u  l=1u    ng=14  as=11.84p ad=10.64p ps=69.92u pd=61.32u

@@ -30,9 +30,9 @@ XMSINK  PO    VBNF  VSS   VSS  sg13_lv_nmos w=40u  l=1u    ng=20  as=8.2p  ad=7.
 * ---- feedback ---------------------------------------------------------------
 * The network returns on FB, which the top joins to IN. Keeping the two apart
 * lets the stability bench put its probe into the loop.
-* Rf 59k, Cf 0.32p, RfCf 19 ns
-XRF     PO    FB    VSS  rppd w=1u l=44.43u b=4
-XCF     PO    FB    cap_cmim w=14.55u l=14.55u
+* Rf 64k, Cf 0.29p, RfCf 19 ns
+XRF     PO    FB    VSS  rppd w=1u l=48.87u b=4
+XCF     PO    FB    cap_cmim w=13.80u l=13.80u
 
 * The clamp starts to conduct about 0.13 V above the baseline (near 100 fC),
 * so the loop stays closed and no charge is left on IN after a large hit.

@@ -26,9 +26,9 @@ XMSINK  OUT   VBNF  VSS   VSS  sg13_lv_nmos w=20u  l=1u    ng=10  as=4.4p  ad=3.
 * zero R1C1 45 ns, 20% below the fitted middle exponential
 XR1     PO    FB    VSS  rppd w=1u l=37.55u b=8
 XC1     PO    FB    cap_cmim w=18.20u l=18.20u
-* pole R2C2 11 ns, high-frequency gain C1/C2 about 3
-XR2     OUT   FB    VSS  rppd w=1u l=34.21u b=6
-XC2     OUT   FB    cap_cmim w=10.56u l=10.56u
+* pole R2C2 11 ns, high-frequency gain C1/C2 about 2.8
+XR2     OUT   FB    VSS  rppd w=1u l=32.58u b=6
+XC2     OUT   FB    cap_cmim w=10.82u l=10.82u
 
 * ---- integrator -------------------------------------------------------------
 * R3C3 1.8 ns. R3 also carries the trim current to SO, so its value is
@@ -37,11 +37,12 @@ XR3     OUT   SO    VSS  rppd w=1u l=19.19u
 XC3     SO    VSS   cap_cmim w=15.45u l=15.45u
 
 * ---- bias filters -----------------------------------------------------------
-* about 0.2 MHz, far below the shaping band
+* VBP and VCP near 0.2 MHz and VBN near 0.1 MHz, far below the shaping band.
+* VBP keeps its first filter, because a doubled cap held SO for 15 us at start-up.
 XRBP    VBP   VBPF  VSS  rppd w=1u l=37.46u b=39
 XCBP    VDD   VBPF  cap_cmim w=36.44u l=36.44u
 XRBN    VBN   VBNF  VSS  rppd w=1u l=37.46u b=39
-XCBN    VBNF  VSS   cap_cmim w=36.44u l=36.44u
+XCBN    VBNF  VSS   cap_cmim w=51.53u l=51.53u
 XRCP    VCP   VCPF  VSS  rppd w=1u l=37.46u b=39
 XCCP    VDD   VCPF  cap_cmim w=36.44u l=36.44u
 
