@@ -239,6 +239,259 @@ larger stage-2 and stage-3 devices in the drawn discriminator, which load
 the nodes that set its delay at small overdrive, and walk is already missed;
 that was not done.
 
+1.14 Noise by source
+--------------------
+
+ngspice's per-generator sub-entries of a ``.noise`` run of the whole channel
+(note 1.6), summed in power by device, split SO's noise as the following
+table gives, as a share of the noise power and as ENC in electrons
+(ENC times the root of the share). Each figure is from the ``enc`` bench's
+deck with the split added, extracted discriminator and DAC, and the split's
+total matched the bench's ENC within 0.1 e. The columns before and after
+are the channel before and after the first change of note 1.15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 14 14
+
+   * - Source
+     - Current
+     - tt before
+     - ff_hot before
+     - tt after
+     - ff_hot after
+   * - M1, ten instances
+     - 1007 uA
+     - 39.2% 836
+     - 37.1% 1001
+     - 40.6% 826
+     - 38.3% 987
+   * - Preamp top source XMTOP
+     - 1110 uA
+     - 11.4% 451
+     - 13.0% 591
+     - 11.8% 445
+     - 13.4% 583
+   * - Its degeneration XRTOP
+     - 1110 uA
+     - 4.6% 285
+     - 4.3% 342
+     - 4.7% 282
+     - 4.5% 338
+   * - Rf
+     - 0
+     - 7.9% 376
+     - 6.7% 426
+     - 7.7% 359
+     - 6.5% 406
+   * - Preamp sink
+     - 103 uA
+     - 7.2% 358
+     - 7.8% 459
+     - 7.4% 354
+     - 8.1% 453
+   * - Preamp cascode
+     - 103 uA
+     - 3.2% 240
+     - 4.3% 340
+     - 3.3% 237
+     - 4.4% 336
+   * - Preamp clamp
+     - 0
+     - 0.1% 43
+     - 0.3% 93
+     - 0.1% 43
+     - 0.3% 92
+   * - Shaper R1
+     - 0
+     - 5.0% 300
+     - 4.9% 363
+     - 4.5% 275
+     - 4.4% 334
+   * - Shaper R2
+     - 0
+     - 7.5% 366
+     - 7.4% 448
+     - 7.1% 345
+     - 7.1% 424
+   * - Shaper R3
+     - 0.9 uA
+     - 3.0% 230
+     - 2.8% 277
+     - 2.9% 222
+     - 2.8% 268
+   * - Shaper input, top source, cascode, sink
+     - 101 to 151 uA
+     - 6.1% 330
+     - 6.3% 412
+     - 5.6% 306
+     - 5.9% 387
+   * - Gate-line filters, preamp
+     - 0
+     - 0.4% 84
+     - 0.4% 111
+     - 0.4% 84
+     - 0.5% 110
+   * - Gate-line filters, shaper
+     - 0
+     - 1.3% 154
+     - 1.3% 189
+     - 1.1% 136
+     - 1.2% 169
+   * - Gate-line filters, VBL copy
+     - 0
+     - 0.7% 118
+     - 0.8% 144
+     - 0.4% 85
+     - 0.4% 104
+   * - Bias block devices
+     - 132 uA
+     - 0.8% 118
+     - 0.7% 144
+     - 0.8% 115
+     - 0.7% 140
+   * - Discriminator and DAC
+     - 196 uA
+     - 1.5% 165
+     - 1.5% 203
+     - 1.5% 158
+     - 1.5% 196
+   * - Total
+     - 1589 uA
+     - 1336
+     - 1642
+     - 1297
+     - 1595
+
+M1's part is 26% channel noise, 10% induced gate noise and 2% flicker at tt.
+The devices that feed the 1.1 mA fold and its 0.1 mA sink have the
+following room above their saturation voltage (Vds less PSP's Vdsat, or a
+resistor's drop) at 1.08 V. The top source sets the floor at ss_cold and the
+sinks at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Device
+     - ss_cold
+     - ff_hot
+   * - M1
+     - 0.643 V
+     - 0.493 V
+   * - Preamp top source XMTOP
+     - 0.056 V
+     - 0.136 V
+   * - Drop on XRTOP
+     - 0.109 V
+     - 0.103 V
+   * - Preamp cascode (PO's upward room)
+     - 0.144 V
+     - 0.158 V
+   * - Preamp sink
+     - 0.350 V
+     - 0.156 V
+   * - Shaper input
+     - 0.642 V
+     - 0.492 V
+   * - Shaper top source
+     - 0.168 V
+     - 0.242 V
+   * - Shaper cascode
+     - 0.148 V
+     - 0.156 V
+   * - Shaper sink
+     - 0.346 V
+     - 0.157 V
+   * - Bias VCP branch sink XMN2
+     - 0.042 V
+     - 0.057 V
+
+1.15 First noise change: feedback and filters
+---------------------------------------------
+
+ENC was 1336 e at tt and 1642 e at ff_hot. Each secondary source of note
+1.14 was cut at its cause, one at a time and then together, in the ``enc``
+bench's deck at tt and ff_hot, and the promising sets in the ``walk``,
+``linearity``, ``tail``, ``stability``, ``startup`` and ``power`` benches
+(``signoff sim``, extracted discriminator and DAC). The table gives every
+try.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 38 14 38
+
+   * - Try
+     - Change
+     - ENC tt / ff_hot (e)
+     - Other rows
+   * - a
+     - 0.08 V of rppd under the preamp sink, with a degenerated replica for its gate
+     - 1302 / 1600
+     - SO - VBL moved -0.55 mV at ss_cold and -0.37 and +0.34 mV at the supply and temperature ends (+-0.12 mV before), because the replica's VBN unit follows the supply; dropped
+   * - b
+     - shaper top source and sink degenerated
+     - 1319 / 1615
+     - SO - VBL +5 mV at ss_cold; dropped
+   * - b2
+     - b with the VBL copy degenerated alike
+     - 1277 / 1566
+     - held move +0.45 and -0.31 mV against +0.24 and -0.13 mV; dropped
+   * - c
+     - five gate-line filter capacitors doubled
+     - 1328 / 1630
+     - start-up 14.7 us, 14.9 us from the shaper's VBP filter alone
+   * - d
+     - C3 1.2 times larger
+     - 1290 / 1586
+     - walk 8.10 and 9.57 ns at tt and ss_hot (+0.22 and +0.28 ns); dropped
+   * - e
+     - Rf +10%, Cf -10%
+     - 1289 / 1582
+     - bounded by PO's room and the clamp
+   * - f
+     - R2 +10%, C2 -10%
+     - 1316 / 1612
+     - SO's gain +10%
+   * - g
+     - top source's degeneration +27%
+     - 1322 / 1624
+     - top source's room at ss_cold 0.029 V; dropped
+   * - a+c+e
+     - the tries named
+     - 1249 / 1530
+     - linearity 6.01% at ff_hot; dropped
+   * - a+c+e+f
+     - the tries named
+     - 1233 / 1507
+     - linearity 7.75% at ff_hot; dropped
+   * - kept
+     - Rf 59 to 64 kohm, Cf 0.32 to 0.29 pF, R2 64 to 61 kohm and C2 0.169 to 0.177 pF (R2C2 10.8 ns), shaper VBN and VBL-copy VBP and VBN filter capacitors doubled
+     - 1297 / 1595
+     - walk 7.89 and 9.28 ns at tt and ss_hot; linearity 4.46% at ss_hot, 3.82% at ff_hot; tail 8.65% at ff_hot; start-up 5.5 us at ss_hot; 1.907 mW
+   * - kept, Cf -15%
+     - the tries named
+     - 1285 / 1582
+     - linearity 5.21% at ss_hot; dropped
+   * - preamp core current x1.25
+     - power over the row
+     - 1229 / 1514
+     - about +0.33 mW
+
+The kept set raises the gain at PO by 10% and at SO by 4% (2.30 mV/fC at tt),
+so every source behind PO counts less, while RfCf and R2C2 keep their time
+constants. Linearity at ss_hot bounds Cf, SO's room at ff_hot bounds C2, the
+start-up row bounds the filters on VBT and on the shaper's VBP, and the walk
+row bounds C3. ENC at ff_hot is 1595 e, still over the 1500 e limit. With
+every secondary source at the floor that these tries reached, the budget at
+ff_hot comes to about 1540 e (estimate from the tries, not one run): the top
+source and its resistor 642 e with all of the ss_cold room used, a
+degenerated sink 358 e, the shaper's devices 346 e and the filters 188 e,
+with M1 (987 e), Rf, R1, R2, R3, the cascode and the discriminator
+unchanged. The preamp core at 1.25 times its current gave 1514 e for about
+0.33 mW more. This is the first of the recorded design changes for the ENC
+row, and the row stays open.
+
 2 Discriminator and trim DAC
 ============================
 
