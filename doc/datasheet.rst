@@ -99,9 +99,9 @@ the following table.
    * - 20 fC
      - 0.30 us
    * - 100 fC
-     - 1.65 us
+     - 1.52 us
    * - 500 fC
-     - 8.08 us
+     - 7.58 us
 
 The ``chain`` bench cuts the detector's current after 2.9 us and prints the
 cut.
@@ -165,39 +165,39 @@ so. Rows marked open stand in ``signoff/pending``.
      - Bench, status
    * - ENC at 10 pF
      - 1500 e max
-     - 1146 e (ss_cold)
-     - 1336 e
-     - 1642 e (ff_hot)
+     - 1111 e (ss_cold)
+     - 1297 e
+     - 1595 e (ff_hot)
      - ``enc``, open
    * - ENC at 10 pF, stretch
      - 1000 e max
-     - 1146 e (ss_cold)
-     - 1336 e
-     - 1642 e (ff_hot)
+     - 1111 e (ss_cold)
+     - 1297 e
+     - 1595 e (ff_hot)
      - ``enc``, not met
    * - Walk, 5 to 500 fC at 2 fC
      - 7 ns max
      - 6.77 ns (ff_cold)
-     - 7.88 ns
-     - 9.29 ns (ss_hot)
+     - 7.89 ns
+     - 9.28 ns (ss_hot)
      - ``walk``, open
    * - Walk, stretch
      - 4 ns max
      - 6.77 ns (ff_cold)
-     - 7.88 ns
-     - 9.29 ns (ss_hot)
+     - 7.89 ns
+     - 9.28 ns (ss_hot)
      - ``walk``, not met
    * - Tail 100 ns after 100 fC
      - 10% max
-     - 7.18% (tt)
-     - 7.18%
-     - 8.37% (ff_hot)
+     - 7.46% (tt)
+     - 7.46%
+     - 8.65% (ff_hot)
      - ``tail``, met
    * - Linearity, 100 fC against 10 fC
      - 5% max
-     - 0.62% (tt)
-     - 0.62%
-     - 3.24% (ss_hot)
+     - 0.38% (ff_cold)
+     - 1.26%
+     - 4.46% (ss_hot)
      - ``linearity``, met
    * - One-shot width into 2 pF
      - 50 to 90 ns
@@ -215,31 +215,31 @@ so. Rows marked open stand in ``signoff/pending``.
      - 0.5 fC max
      - 0.02 fC (ff_hot)
      - 0.07 fC
-     - 0.16 fC (ss_hot)
+     - 0.11 fC (ff_cold)
      - ``trim``, met
    * - Same, 30 mismatch samples
      - 0.5 fC max
      - 0.02 fC
      -
-     - 0.16 fC (sample 28)
+     - 0.33 fC (sample 28)
      - ``trim``, met
    * - Offset before trim, 30 samples
      - reported
-     - -3.15 fC
-     - 1.79 fC sigma
-     - 2.94 fC
+     - -3.02 fC
+     - 1.71 fC sigma
+     - 2.74 fC
      - ``trim``
    * - Hysteresis midpoint after trim, 30 samples
      - reported
      - -1.03 fC (3 sigma)
      -
-     - 0.69 fC (3 sigma)
+     - 0.63 fC (3 sigma)
      - ``trim``
    * - Model's ENC against the transistors'
      - 15% max
-     - 0.11% (tt)
-     - 0.11%
-     - 1.14% (ff_cold)
+     - 0.01% (tt)
+     - 0.01%
+     - 1.10% (ff_cold)
      - ``model``, met
    * - Whole channel, three pulses for 1, 5, 100, 500 fC
      - 3 pulses
@@ -249,21 +249,21 @@ so. Rows marked open stand in ``signoff/pending``.
      - ``chain``, met
    * - Phase margin, preamplifier loop
      - 45 deg min
-     - 103.9 deg (ss_cold)
-     - 104.5 deg
-     - 108.7 deg (ff_hot)
+     - 105.5 deg (ff_cold)
+     - 106.1 deg
+     - 110.1 deg (ff_hot)
      - ``stability``, met
    * - Phase margin, pole-zero loop
      - 45 deg min
-     - 104.8 deg (ff_cold)
-     - 106.3 deg
-     - 113.6 deg (ff_hot)
+     - 102.4 deg (ff_cold)
+     - 103.8 deg
+     - 110.8 deg (ff_hot)
      - ``stability``, met
    * - Start-up settling after the supply ramp
      - 20 us max
-     - 5.9 us (ff_cold)
-     - 7.3 us
-     - 8.7 us (ss_hot)
+     - 4.2 us (ff_cold)
+     - 4.8 us
+     - 9.2 us (ss_cold)
      - ``startup``, met
    * - Trim controller's bench, failures
      - 0
@@ -312,11 +312,11 @@ The project adds three rows of its own, in the following table.
      - 0.5 fC max
      - 0.02 fC (ff_hot)
      - 0.07 fC
-     - 0.16 fC (ss_hot)
+     - 0.20 fC (ss_hot)
      - ``trim``, met
    * - Same, 30 samples held at 1.08 V and 70 C and at 1.32 V and -10 C
      - 0.5 fC max
-     - 0.07 fC
+     - 0.02 fC
      -
      - 0.48 fC (sample 6)
      - ``trim``, met
@@ -339,34 +339,34 @@ Other figures of the same runs are given in the next table.
      - Max
      - Bench
    * - Charge gain at SO
-     - 2.00 mV/fC (ff_hot)
-     - 2.21 mV/fC
-     - 2.26 mV/fC (ss_cold)
+     - 2.07 mV/fC (ff_hot)
+     - 2.30 mV/fC
+     - 2.35 mV/fC (ss_cold)
      - ``enc``
    * - Noise at SO against VBL
-     - 415 uV (ss_cold)
-     - 474 uV
-     - 526 uV (ff_hot)
+     - 419 uV (ss_cold)
+     - 479 uV
+     - 529 uV (ff_hot)
      - ``enc``
    * - Trim step
-     - 0.224 fC (ff_cold)
-     - 0.237 fC
-     - 0.254 fC (ss_hot)
+     - 0.215 fC (ff_cold)
+     - 0.227 fC
+     - 0.245 fC (ss_hot)
      - ``trim``
    * - Trim range, 63 steps
-     - 14.1 fC (ff_cold)
-     - 14.9 fC
-     - 16.0 fC (ss_hot)
+     - 13.5 fC (ff_cold)
+     - 14.3 fC
+     - 15.4 fC (ss_hot)
      - ``trim``
    * - Hysteresis window after trim
-     - 0.97 fC (ss_cold)
-     - 1.36 fC
-     - 1.54 fC (ss_hot)
+     - 1.02 fC (ss_cold)
+     - 1.30 fC
+     - 1.48 fC (ss_hot)
      - ``trim``
    * - Same, 30 samples
-     - 1.09 fC
+     - 1.05 fC
      -
-     - 1.63 fC
+     - 1.57 fC
      - ``trim``
    * - Codes found, 30 samples
      - 19
@@ -375,7 +375,7 @@ Other figures of the same runs are given in the next table.
      - ``trim``
    * - OUT's delay after a 5 fC hit, 2 fC threshold
      - 11.5 ns (ff_cold)
-     - 13.5 ns
+     - 13.6 ns
      - 16.4 ns (ss_hot)
      - ``walk``
    * - Same after 500 fC
@@ -383,6 +383,43 @@ Other figures of the same runs are given in the next table.
      - 5.7 ns
      - 7.1 ns (ss_hot)
      - ``walk``
+
+The idle supply current divides between the blocks as the following table
+gives, at tt and 1.20 V. The figures come from the ``power`` bench's deck of
+this revision with a 0 V source in each block's supply (dev run, extracted
+discriminator and DAC), and add up to the bench's 1.91 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Block
+     - Current
+     - Power
+   * - Preamplifier
+     - 1110 uA
+     - 1.332 mW
+   * - Discriminator
+     - 170 uA
+     - 0.203 mW
+   * - Shaper
+     - 151 uA
+     - 0.181 mW
+   * - Bias, with the VBL copy
+     - 123 uA
+     - 0.147 mW
+   * - Trim DAC
+     - 26 uA
+     - 0.032 mW
+   * - One-shot, idle
+     - 3 nA
+     - 0.000 mW
+   * - IBIAS input and pin buffers
+     - 10 uA
+     - 0.012 mW
+   * - Total
+     - 1589 uA
+     - 1.907 mW
 
 The discriminator alone and the DAC alone, extracted, meet their own rows at
 every corner (``signoff/disc.toml`` and ``signoff/trimdac.toml``, SIGNOFF
@@ -410,55 +447,55 @@ its figures beside the transistors'.
      - Transistors, tt
      - Model over the corners
    * - ENC at 10 pF
-     - 1335 e
-     - 1336 e (``enc``)
-     - 1150 to 1626 e
+     - 1297 e
+     - 1297 e (``enc``)
+     - 1115 to 1582 e
    * - Charge gain at SO
-     - 2.22 mV/fC
-     - 2.21 mV/fC
-     - 2.02 to 2.26 mV/fC
+     - 2.31 mV/fC
+     - 2.30 mV/fC
+     - 2.09 to 2.35 mV/fC
    * - Series noise at M1's gate, white
      - 1.01 nV/rtHz
      -
      - 0.89 to 1.14 nV/rtHz
    * - Parallel noise at IN, white
-     - 0.55 pA/rtHz
+     - 0.52 pA/rtHz
      -
-     - 0.48 to 0.63 pA/rtHz
+     - 0.46 to 0.61 pA/rtHz
    * - IN's own capacitance
-     - 0.95 pF
+     - 0.93 pF
      -
-     - 0.93 to 0.99 pF
+     - 0.92 to 0.98 pF
    * - Feedback pole RfCf, closed-loop rise
-     - 23.4 ns, 2.0 ns
+     - 23.7 ns, 2.1 ns
      -
-     - 19.0 to 28.7 ns, 1.8 to 2.2 ns
+     - 19.2 to 29.0 ns, 1.9 to 2.3 ns
    * - Zero, shaper poles
-     - 45.0 ns; 10.7, 3.9, 0.4 ns
+     - 45.1 ns; 10.8, 3.8, 0.4 ns
      -
-     - zero 36.3 to 54.9 ns
+     - zero 36.3 to 55.0 ns
    * - Walk, 5 to 500 fC
-     - 8.17 ns (5.26 ns of it the chain's)
-     - 7.88 ns (``walk``)
-     - 7.05 to 9.59 ns
+     - 8.17 ns (5.31 ns of it the chain's)
+     - 7.89 ns (``walk``)
+     - 7.07 to 9.60 ns
    * - Tail 100 ns after 100 fC
-     - 6.89%
-     - 7.18% (``tail``), 6.88% at 10 fC
-     - 6.81 to 7.90%
+     - 7.00%
+     - 7.46% (``tail``), 6.95% at 10 fC
+     - 6.94 to 8.04%
    * - Trim step
-     - 0.209 fC
-     - 0.237 fC (``trim``)
-     - 0.199 to 0.223 fC
+     - 0.201 fC
+     - 0.227 fC (``trim``)
+     - 0.191 to 0.214 fC
    * - Offset after trim, 99.87% of offsets across the range
-     - 0.27 fC
+     - 0.26 fC
      - 0.07 fC, one offset (``trim``)
-     - 0.25 to 0.30 fC
+     - 0.24 to 0.29 fC
    * - Spread of one step's vote, 16 samples
-     - 0.066 fC
+     - 0.064 fC
      -
-     - 0.056 to 0.080 fC
+     - 0.055 to 0.078 fC
 
-The model's trim step is 12% below the trim bench's. The model takes it from
+The model's trim step is 11% below the trim bench's. The model takes it from
 the pair's input step at mid code, and the trim bench from the trip points of
 codes 0 and 63 in the whole channel, which was not traced further.
 
@@ -468,9 +505,11 @@ current uncut, comes from Rice's rate of up-crossings of SO's noise (from
 release level, receding at the tail's slope there (design note 6.6). The
 design's bound is 0.1% of hits for a second OUT pulse. With each corner's
 own window it is at most 2e-5 (ff_cold). With the narrowest window of the 30
-samples, 1.09 fC, it is 0.20% at ff_hot and at most 0.0022% elsewhere, over
-the bound at ff_hot. That row is open (``second_pulse`` in
-``signoff/pending``). For 100 fC it is below 1e-8 at every corner.
+samples, 1.05 fC, it is 0.17% at ff_hot and 6e-6 at tt (``model`` bench at
+those corners after the sign-off run; the sign-off run itself, with the former
+run's 1.09 fC, gave 0.10% at ff_hot and at most 0.0009% elsewhere), over the
+bound at ff_hot. That row is open (``second_pulse`` in
+``signoff/pending``). For 100 fC it is below 2e-8 at every corner.
 
 4.3 Tail fit
 ------------
@@ -478,20 +517,20 @@ the bound at ff_hot. That row is open (``second_pulse`` in
 A fit of 1/(1 + t/t0) over 0 to 1 us with the weights 0.79, 0.185 and 0.024
 held fixed gives the time constants 5.8, 55.0 and 603 ns (1.16, 11.0 and
 121 t0), within 0.048 of the current everywhere in the span. Passed through
-the model's chain at tt, the three exponentials leave 5.2% (the uncancelled
-part of the middle one), 4.6% (the slow one) and -1.7% (the chain's own decay
-after the fast one) of the peak at 100 ns after 100 fC. Their sum, 8.2%, is
-above the 6.9% of the uncut current itself, because the fit's error at 100 ns
-is of that size. Over the corners the middle part is 4.8 to 6.3%, the slow
+the model's chain at tt, the three exponentials leave 5.3% (the uncancelled
+part of the middle one), 4.7% (the slow one) and -1.7% (the chain's own decay
+after the fast one) of the peak at 100 ns after 100 fC. Their sum, 8.3%, is
+above the 7.0% of the uncut current itself, because the fit's error at 100 ns
+is of that size. Over the corners the middle part is 4.9 to 6.5%, the slow
 part 4.2 to 5.3% and the chain's own decay -0.8 to -2.8%.
 
 4.4 Dispersion over many channels
 ---------------------------------
 
 ``make dispersion`` draws 20,000 channels from the spreads of the sign-off
-run's 30 mismatch samples (offset before trim 1.79 fC sigma, trim step
-0.237 fC with 4.0% sigma from the 21 samples whose code lies at least 4 steps
-from mid-scale, hysteresis window 1.09 fC at the least) and searches each one
+run's 30 mismatch samples (offset before trim 1.71 fC sigma, trim step
+0.227 fC with 3.2% sigma from the 21 samples whose code lies at least 4 steps
+from mid-scale, hysteresis window 1.05 fC at the least) and searches each one
 with the model's vote noise at tt. The run on these figures gave the results
 in the following table.
 
@@ -502,19 +541,26 @@ in the following table.
    * - Quantity
      - Result
    * - Offset after trim at 27 C
-     - 0.097 fC rms, 99.87% below 0.29 fC, largest 0.33 fC, none over 0.5 fC
+     - 0.094 fC rms, 99.87% below 0.28 fC, largest 0.33 fC, none over 0.5 fC
    * - Worst offset of the code held at the supply and temperature ends
-     - 0.207 fC rms, 99.87% below 0.55 fC, largest 0.73 fC, 0.45% of
+     - 0.226 fC rms, 99.87% below 0.60 fC, largest 0.81 fC, 0.98% of
        channels over 0.5 fC
    * - Codes found
-     - 1 to 61
+     - 2 to 61
    * - Channels whose code saturates
      - none at tt, ss_hot, ss_cold and ff_hot, 0.005% at ff_cold
 
 The held drift is taken as one Gaussian draw to each end of the ranges, with
-the sigma (0.13 fC) that makes the channels' worst held offsets match the
+the sigma (0.149 fC) that makes the channels' worst held offsets match the
 samples' mean square. The 30 samples all hold within 0.5 fC, but the model
-expects about one channel in 220 to drift past it.
+expects about one channel in 100 to drift past it. The run before this
+revision gave 0.13 fC and one channel in 220 on its own draw of the search
+noise. The samples' residual after trim, which that mean square holds, rose
+from 0.085 to 0.106 fC rms between the two runs, one sample (28) ending a
+code off at 0.33 fC, while the drift of a held code from its own trip at
+27 C stayed the same within the trip sweeps' 0.1 mV step on the 23 samples
+whose code did not change. The figure rests on 30 samples and one draw of
+the vote noise.
 
 4.5 Curves
 ----------
@@ -572,8 +618,10 @@ The following was not run or not built. ngspice has no periodic noise
 analysis and its devices make no noise in a transient, so the trim and chain
 benches add seeded noise sized from ``.noise``, an estimate. The passive
 select bits that would centre the RC products were worked out and not built,
-so ENC and walk stay open. The crossings of passives against transistors and
-the time over threshold run outside CI, at their stated points only. The
+so ENC and walk stay open. A resized discriminator was sized on its schematic
+(design note 2.18) and is not drawn. The crossings of passives against
+transistors and the time over threshold run outside CI, at their stated
+points only, and ran on this revision. The
 channel's long records use the model: the second-pulse chance is an estimate
 and not a many-trial transistor run at every corner, and the dispersion
 samples the model, not the transistors. The preamplifier, shaper, bias and

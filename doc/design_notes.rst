@@ -721,6 +721,183 @@ merged them as one parallel device and counted 260 pMOS against 259. Their
 gates now go to VDD. The switch and driver wells were open from VDD because
 their Metal2 feed stopped 0.45 um short of the rail's Via1.
 
+2.18 Walk budget of the discriminator
+-------------------------------------
+
+Whole-channel decks of the ``walk`` bench at tt and ss_hot, with timing
+points added on SO, the stage outputs, the latch and DOUT, split OUT's delay
+into the chain's (SO crossing its baseline plus 2 fC) and the
+discriminator's (DOUT after that crossing), as the following table gives in
+ns. The decks reproduce the bench to the last digit, 6.92 and 8.07 ns with
+the schematic discriminator and 7.88 and 9.29 ns extracted. The one-shot
+adds a constant 0.96 ns at tt and 1.53 ns at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 12 12 12
+
+   * - Charge
+     - Chain tt
+     - Disc tt, schematic
+     - Disc tt, extracted
+     - Chain ss_hot
+     - Disc ss_hot, schematic
+     - Disc ss_hot, extracted
+   * - 5 fC
+     - 6.66
+     - 3.99
+     - 5.86
+     - 7.63
+     - 4.78
+     - 7.12
+   * - 10 fC
+     - 4.79
+     - 3.46
+     - 5.05
+     - 5.48
+     - 4.15
+     - 6.10
+   * - 20 fC
+     - 3.67
+     - 3.12
+     - 4.49
+     - 4.19
+     - 3.72
+     - 5.43
+   * - 50 fC
+     - 2.71
+     - 2.78
+     - 3.96
+     - 3.10
+     - 3.29
+     - 4.75
+   * - 100 fC
+     - 2.22
+     - 2.56
+     - 3.64
+     - 2.55
+     - 3.02
+     - 4.35
+   * - 200 fC
+     - 1.88
+     - 2.36
+     - 3.36
+     - 2.14
+     - 2.80
+     - 4.02
+   * - 500 fC
+     - 1.57
+     - 2.16
+     - 3.11
+     - 1.77
+     - 2.57
+     - 3.74
+   * - Walk
+     - 5.09
+     - 6.92 in all
+     - 7.88 in all
+     - 5.87
+     - 8.07 in all
+     - 9.29 in all
+
+At 3 fC of overdrive (5 fC) the discriminator takes 3.99 ns at tt and
+4.78 ns at ss_hot on its schematic. Its 2.21 ns share of the walk at ss_hot
+splits into 0.31 ns at the input (TA - TB lagging SO), 0.46 ns in stages 1
+and 2, 1.25 ns in the latch's regeneration and 0.26 ns in the current
+comparator and buffer. Adding the extracted wire of one group of nets at a
+time to the schematic priced it: e1, e2 and hs (12 fF each) 0.53 and 0.72 ns
+at tt and ss_hot, d1 and d2 (29 and 34 fF) 0.23 and 0.27 ns, f1 and f2
+0.16 and 0.20 ns, the output nets 0.20 and 0.27 ns, and all wire together
+0.97 and 1.24 ns. Complementary nets couple by 4 to 11 fF, which counts
+twice for a differential signal.
+
+Sizing inside the present arrangement was tried one change at a time on the
+schematic, as the following table gives. Current buys 2 to 5 ps of walk per
+uA; minimum-length latch devices and a lighter output mirror buy more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 20 10
+
+   * - Change (schematic)
+     - Walk tt
+     - Walk ss_hot
+     - Window, five corners
+     - Current
+   * - none
+     - 6.92 ns
+     - 8.07 ns
+     - 0.99 to 1.50 fC
+     - 0
+   * - stage-2 sources 3 to 2 units
+     - 6.98 ns
+     - 8.27 ns
+     - 1.56 to 2.35 fC, too wide
+     - +0.5 uA
+   * - latch tail 12 to 16 units
+     - 6.87 ns
+     - 8.01 ns
+     - 0.99 to 1.50 fC
+     - +22.6 uA
+   * - stage-1 tail 10 to 12 units
+     - 6.89 ns
+     - 8.04 ns
+     - 0.94 to 1.58 fC
+     - +5.9 uA
+   * - latch at 0.7 times its width
+     - 6.86 ns
+     - 7.97 ns
+     - 0.64 to 1.32 fC
+     - +5.9 uA
+   * - latch at 0.5 times its width
+     - 6.83 ns
+     - 7.97 ns
+     - none at ff_hot
+     - +10.4 uA
+   * - latch diodes and cross pair at 0.13 um
+     - 6.75 ns
+     - 7.82 ns
+     - 0.86 to 1.47 fC
+     - -11.9 uA
+   * - the same with M7 and M8 at 0.13 um
+     - 6.65 ns
+     - 7.73 ns
+     - 0.86 to 1.47 fC
+     - +9.6 uA
+   * - the same with the output mirror at 1u/0.5u
+     - 6.56 ns
+     - 7.52 ns
+     - no operating point at ss_cold
+     - +8.5 uA
+   * - kept: stage-1 diodes 3 um, latch at 0.13 um, cross-pair ratio 1.9, output mirror 1.4u/0.7u
+     - 6.59 ns
+     - 7.63 ns
+     - 0.86 to 1.57 fC
+     - +9.0 uA
+
+The kept sizing holds the discriminator's offset (1.883 against 1.881 mV
+sigma at SO over 200 seeds of the discriminator alone) because the narrower
+stage-1 diodes raise the gain ahead of the shorter latch, and it adds
+3.2 uA to the ``power`` bench. With the present layout's wire added it is
+expected at 7.57 ns at tt and 8.87 ns at ss_hot, and with a redraw that cut
+the latch nets' wire to 0.3 times and the rest to 0.5 times at about 7.0 and
+8.1 ns (estimates from the same decks, not runs of a layout).
+
+The chain alone takes 5.87 ns at ss_hot, and the input and linear stages of
+the kept sizing 0.86 ns more, so 7 ns at ss_hot on the extracted core leaves
+the latch, the output and all the wire about 0.3 ns. The discriminator's
+share with its layout must come to about 1.1 ns with the present chain and
+about 1.6 ns with select bits (chain near 5.4 ns), against about 2.2 ns
+expected after a good redraw. The 33 uA left under the power budget buys at
+most 0.15 ns, and 0.6 ns would need about 150 uA, which only the
+preamplifier could free, at the cost of ENC. Within this arrangement and
+power the walk floor at ss_hot is therefore about 8.1 ns extracted (about
+7.6 ns with select bits). Reaching 7 ns needs the select bits or shorter
+shaping (4.8 ps of walk per electron, note 1.8), a layout that holds the
+latch nets near 3 fF and the stage outputs near 10 fF, and a discriminator
+whose delay at small overdrive comes much closer to its delay at large
+overdrive, with current freed elsewhere.
+
 3 One-shot and controller
 =========================
 
@@ -1010,6 +1187,12 @@ The ``startup`` deck's step limit went from 20 ns to 100 ns. It gave 7.30,
 8.72 and 8.56 us at tt, ss_hot and ss_cold against 7.25, 8.70 and 8.58 us,
 in 15 s of processor time against 40 s.
 
+Run side by side under equal load, the ``trim`` bench at tt with two samples
+took 264 s of processor time against 379 s before these changes, with the
+same figures. The clean-clone CI run of the next revision, which also holds
+the first noise change of note 1.15, measured 108.4 core-minutes of ``signoff
+run`` over the three configurations.
+
 5 Crossings outside CI
 ======================
 
@@ -1022,8 +1205,8 @@ discriminator and DAC, at four crossings of ``benches/outside.toml``
 their best-case ends) at 1.08 V and 70 C and at 1.32 V and -10 C, and ff
 transistors with high passives at the same two points. The slow and cold
 corner and the fast, hot and low-supply corner are in every sign-off run.
-The table gives the figures of the run on this revision, after the bias
-changes of notes 1.12 and 1.13.
+The table gives the figures of the run after the bias changes of notes 1.12
+and 1.13, and then of the run after the first noise change of note 1.15.
 
 .. list-table::
    :header-rows: 1
@@ -1037,39 +1220,43 @@ changes of notes 1.12 and 1.13.
      - Start-up
      - Held offset
    * - ss, low RC, 1.08 V, 70 C
-     - 1644 e
-     - 8.11 ns
-     - 8.35%
-     - 62.8 ns
-     - 6.8 us
-     - 0.07 fC
+     - 1644, 1597 e
+     - 8.11, 8.09 ns
+     - 8.35, 8.66%
+     - 62.8, 62.8 ns
+     - 6.8, 4.8 us
+     - 0.07, 0.02 fC
    * - ss, low RC, 1.32 V, -10 C
-     - 1408 e
-     - 5.79 ns
-     - 7.26%
-     - 70.6 ns
-     - 6.4 us
-     - 0.20 fC
+     - 1408, 1370 e
+     - 5.79, 6.93 ns
+     - 7.26, 7.43%
+     - 70.6, 70.6 ns
+     - 6.4, 4.2 us
+     - 0.20, 0.20 fC
    * - ff, high RC, 1.08 V, 70 C
-     - 1300 e
-     - 8.97 ns
-     - 7.59%
-     - 66.5 ns
-     - 8.3 us
-     - 0.26 fC
+     - 1300, 1260 e
+     - 8.97, 8.98 ns
+     - 7.59, 7.93%
+     - 66.5, 66.5 ns
+     - 8.3, 5.7 us
+     - 0.26, 0.02 fC
    * - ff, high RC, 1.32 V, -10 C
-     - 1109 e
-     - 7.89 ns
-     - 6.36%
-     - 74.9 ns
-     - 8.1 us
-     - 0.19 fC
+     - 1109, 1076 e
+     - 7.89, 7.88 ns
+     - 6.36, 6.60%
+     - 74.9, 74.9 ns
+     - 8.1, 5.3 us
+     - 0.19, 0.02 fC
 
-No block stopped working. ENC misses at ss with low RC and 70 C, as at
-ff_hot, and walk misses at three of the four, worst with high RC at 70 C.
-Both rows are open in ``signoff/pending``. Tail, one-shot width, start-up and
-the trimmed and held offsets hold at every crossing, the offset after trim
-within 0.21 fC.
+No block stopped working in either run. ENC misses at ss with low RC and
+70 C, as at ff_hot, and walk misses at three of the four, worst with high RC
+at 70 C. Both rows are open in ``signoff/pending``. Tail, one-shot width,
+start-up and the trimmed and held offsets hold at every crossing, the offset
+after trim within 0.21 fC in the first run and 0.024 fC in the second. The
+walk with low RC at 1.32 V and -10 C reads 6.93 ns in the second run against
+5.79 ns in the first. The revision just before the noise change gives
+6.95 ns there on the same deck, so the difference arose between the two
+earlier revisions and not with the noise change; it was not traced further.
 
 6 Model and flow
 ================
@@ -1145,8 +1332,11 @@ releases DOUT 5.6 to 12.9 us after the hit, where the tail falls at only 0.08
 to 0.40 mV/us. The one-shot's re-arm (0.78 us at the shortest) then moves the
 fire level by less than the noise's rms of 0.42 to 0.53 mV. With each corner's own window the chance of a second OUT pulse is
 below 1e-4 everywhere. With the narrowest window of the 30 samples at tt
-(1.09 fC) it reaches 0.20% at ff_hot, where the noise is highest, over the
-design's own bound of 0.1% per hit. The estimate counts crossings up to 10 GHz of SO's
+(1.09 fC) it reached 0.20% at ff_hot, where the noise is highest, over the
+design's own bound of 0.1% per hit. After the first noise change of note
+1.15 the narrowest window of the samples is 1.05 fC, and the model bench at
+ff_hot gives 0.17% with it (0.10% with the former 1.09 fC in the CI run of
+that revision). The estimate counts crossings up to 10 GHz of SO's
 spectrum, to which the discriminator does not respond, so it is high. A wider
 window would raise the release level above the baseline at 2 fC (note 2.7).
 The miss is listed in ``signoff/pending`` under the project key

@@ -534,7 +534,98 @@ small device decks of the kit's models.
        of the second pulses found (34 to 444 ns), design note 3.11.
      - ``retrigger`` at ss_cold; ``oneshot`` at every corner.
 
-7 State of the covering runs
+7 Review of section 10
+======================
+
+Section 10 of the plan holds the budgets for the rows still missed at their
+worst corner. N1 to N3 are the landed channel's measurements behind it, and
+C1 to C5 come from its review by one reviewer who had no part in it and got
+the specification, the locked limits and the plan, and worked by hand and
+with a small numpy model of an ideal chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The drawn discriminator adds about 1.0 ns of walk at tt and 1.2 ns at
+       ss_hot (7.88 and 9.29 ns extracted against 6.92 and 8.07 ns with its
+       schematic), and with HYST low the walk is the same, so the time goes
+       into the gain stages and their wiring at small overdrive. Its stage
+       outputs and latch nodes carry 12 to 30 fF of wire.
+     - blocks ``walk``
+     - A faster discriminator within the plan's arrangement and a layout with
+       short stage outputs and latch nodes. Not done: the budget was measured
+       (design note 2.18) and the redraw is open.
+     - ``walk`` at every corner on the extracted core; the discriminator
+       alone in ``signoff/disc.toml``.
+   * - N2
+     - M1 gives less than 40% of SO's noise power; the fold's top source, Rf,
+       the shaper's resistors and devices and the preamp's sink give the
+       rest, so the secondary sources set the ENC.
+     - blocks ``enc``
+     - A per-source budget with each source's current and room (design note
+       1.14), and the first noise change (note 1.15): 1642 to 1595 e at
+       ff_hot. The row is still missed.
+     - ``enc`` at every corner, the per-source table of note 1.14.
+   * - N3
+     - A transmission gate of 4 um nMOS and 8 um pMOS at the chain's ss_cold
+       level (0.49 V) measured 5.1 kohm at 0.50 V and 2.3 kohm at 0.45 V at
+       ss_cold and 1.08 V (0.7 kohm at tt), too much in series with a
+       resistor segment.
+     - risks ``walk``, ``enc``, ``tail``
+     - Select bits switch capacitor segments only (C1). Not built.
+     - None yet: the select bits are not built.
+   * - C1
+     - Select switches at the chain's level cannot close in series with a
+       resistor segment at ss_cold; a code read on the tester at 27 C and
+       1.20 V is then wrong at ss_cold.
+     - risks ``tail``, ``walk``, ``enc``, ``function``
+     - Capacitor segments only (C1 and C2 through transmission gates at their
+       virtual ground, C3 to VSS), each switch's Ron times its segment at
+       most 0.1 ns at ss_cold and 1.08 V. Not built.
+     - None yet: ``walk``, ``enc`` and ``tail`` at ss_cold and the crossings,
+       once the bits are built.
+   * - C2
+     - A switched R3 puts MOS resistance in the trim current's path, so the
+       LSB and the trim centre follow Ron, which grows several times from
+       1.20 to 1.08 V.
+     - risks ``offset_trim``, ``offset_trim_mc``, ``offset_held_mc``
+     - R3 and its THR-side twin stay equal, fixed rppd; the first noise
+       change keeps them.
+     - ``trim`` at every corner and over the 30 samples.
+   * - C3
+     - A larger C1 slows the preamplifier: at 70 C its closed-loop rise grows
+       from 2.4 ns to 3.3 ns at 1 pF, and the chain's walk with it.
+     - risks ``walk``, ``power``
+     - C1 stays at 0.50 pF, and the first noise change gains at PO through a
+       smaller Cf instead (design note 1.15).
+     - ``walk`` and ``power``.
+   * - C4
+     - A 60% noise share for the input device needs more room above the top
+       source and Rf at ss_cold than the stack has.
+     - risks ``linearity`` at ss_cold
+     - Per-source budgets with each source's current and its room at ss_cold
+       and ff_hot replace the share target (design note 1.14). Linearity at
+       ss_hot bounds Cf in the first noise change.
+     - ``enc`` and ``linearity`` at every corner, the table of note 1.14.
+   * - C5
+     - The held-offset target rests on a 30-sample fit, whose sigma may be
+       1.21 times too low at its 90% upper bound; one channel in 10,000 past
+       0.5 fC needs about 0.07 fC sigma of held drift.
+     - the main figure
+     - The held drift is budgeted at 0.07 fC sigma and the dispersion is to
+       state its rate at the fit's 90% upper bound. Not done yet: the
+       dispersion uses the sign-off draw's fitted sigma.
+     - ``trim`` over the samples (``offset_held_mc``) and ``make
+       dispersion``.
+
+8 State of the covering runs
 ============================
 
 The table gives what ``.ci/run`` on a clean clone of this revision showed
@@ -553,43 +644,62 @@ schematics, and of the two drawn blocks alone).
        ``oneshot``: one pulse of 55.4 to 77.9 ns for a 1 us DIN and for a
        DIN with a 30 ns dropout at every corner.
    * - R3, K4, A1
-     - ``enc``: 1146 to 1642 e, missed at ff_hot, and 1644 e at the crossing
+     - ``enc``: 1111 to 1595 e, missed at ff_hot, and 1597 e at the crossing
        of ss transistors and low passives at 70 C; listed. ``model_enc``:
-       the model within 0.11 to 1.14% of the transistors at every corner;
-       met. The planted top-source wiring fault takes it to 16.3 to 17.9%.
+       the model within 0.01 to 1.10% of the transistors at every corner;
+       met. The planted top-source wiring fault takes it to 16.4 to 18.1%
+       (dev runs of the model bench on a patched copy).
    * - R4, K3
-     - ``walk``: 6.77 to 9.29 ns, met at ff_cold only; listed.
+     - ``walk``: 6.77 to 9.28 ns, met at ff_cold only; listed.
    * - R5, R9
-     - ``linearity``: 0.62 to 3.24%, met at every corner.
+     - ``linearity``: 0.38 to 4.46%, met at every corner.
    * - R6 to R8, K2, A4, B1-1 to B1-3
-     - ``trim``: residual at most 0.16 fC at the corners and over all 30
-       samples, every one of which reached its operating point. Range
-       14.1 to 16.0 fC and LSB 0.22 to 0.25 fC at the corners; spread before
-       trim 1.79 fC sigma. The logic bench's rounding case passes.
+     - ``trim``: residual at most 0.11 fC at the corners and 0.33 fC over
+       the 30 samples, every one of which reached its operating point. Range
+       13.5 to 15.4 fC and LSB 0.21 to 0.24 fC at the corners; spread before
+       trim 1.71 fC sigma. The logic bench's rounding case passes.
        ``make dispersion`` over 20,000 channels: no code saturates at four
-       corners and 0.005% at ff_cold; 99.87% of channels within 0.29 fC after
+       corners and 0.005% at ff_cold; 99.87% of channels within 0.28 fC after
        trim (datasheet section 4.4).
    * - K5, K6
-     - ``trim`` (``offset_held_fc``): at most 0.16 fC at the corners (ss_hot)
+     - ``trim`` (``offset_held_fc``): at most 0.20 fC at the corners (ss_hot)
        and 0.48 fC on the worst of 30 samples (sample 6); met. Offset before
-       trim 0.05 to 0.25 fC at the corners.
+       trim 0.04 to 0.24 fC at the corners. ``make dispersion`` expects 0.98%
+       of channels past 0.5 fC held.
    * - R10, B1-4
-     - ``startup``: 5.9 to 8.7 us with DOUT low. The logic's reset bench
+     - ``startup``: 4.2 to 9.2 us with DOUT low. The logic's reset bench
        passes.
    * - R11, K1, A5
-     - 165.4 core-minutes of ``signoff run`` over the three configurations
-       in ``.ci/run`` on a clean clone, 22.2 minutes on eight cores for the
-       channel, over the 150 core-minutes allowed on a machine that ran the
-       same bench 1.3 times slower than two hours before; listed as
-       ``ci_cost``.
+     - 108.4 core-minutes of ``signoff run`` over the three configurations
+       in ``.ci/run`` on a clean clone, 17.1 minutes on eight cores for the
+       channel, inside the 150 core-minutes allowed (design note 4.6).
    * - R12
      - ``power``: 1.91 mW at tt.
    * - A2, B3-1
      - ``retrigger``: one OUT pulse at ss_cold for the recorded release that
        fires DOUT again. The model's chance of a second OUT pulse per 500 fC
        hit with the current uncut is at most 2e-5 with each corner's own
-       window, and 0.20% at ff_hot with the narrowest window of the samples,
-       over the design's 0.1%; listed as ``second_pulse``.
+       window, and 0.17% at ff_hot with the narrowest window of the samples
+       (1.05 fC, model bench at ff_hot), over the design's 0.1%; listed as
+       ``second_pulse``.
    * - A3
-     - ``tot`` outside CI: 0.06 to 8.08 us over 5 to 500 fC at tt, in the
+     - ``tot`` outside CI: 0.06 to 7.58 us over 5 to 500 fC at tt, in the
        datasheet.
+   * - N1
+     - ``walk`` on the extracted core: 7.89 ns at tt and 9.28 ns at ss_hot;
+       listed. The budget split and the sizing tries are in design note 2.18.
+   * - N2, C4
+     - ``enc`` at every corner; the per-source table of design note 1.14 at
+       tt and ff_hot, before and after the first noise change.
+       ``linearity`` at most 4.46% (ss_hot).
+   * - N3, C1, B2-1 to B2-4
+     - None: the select bits are not built.
+   * - C2
+     - ``trim`` at every corner and over the 30 samples, with R3 and its twin
+       fixed: met.
+   * - C3
+     - ``walk`` (listed) and ``power`` (1.91 mW at tt, met), with C1 at
+       0.50 pF.
+   * - C5
+     - ``offset_held_mc`` met (0.48 fC, sample 6); the dispersion states its
+       rate at the fitted sigma only, not yet at the 90% upper bound.

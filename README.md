@@ -25,36 +25,38 @@ ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not 
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| ENC at 10 pF | at most 1500 e | 1336 e | 1642 e (ff_hot) | missed at ff_hot, pending |
-| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 7.88 ns | 9.29 ns (ss_hot) | missed, pending |
-| Tail 100 ns after 100 fC | at most 10% | 7.18% | 8.37% (ff_hot) | met |
-| Linearity, 100 fC against 10 fC | at most 5% | 0.62% | 3.24% (ss_hot) | met |
+| ENC at 10 pF | at most 1500 e | 1297 e | 1595 e (ff_hot) | missed at ff_hot, pending |
+| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 7.89 ns | 9.28 ns (ss_hot) | missed, pending |
+| Tail 100 ns after 100 fC | at most 10% | 7.46% | 8.65% (ff_hot) | met |
+| Linearity, 100 fC against 10 fC | at most 5% | 1.26% | 4.46% (ss_hot) | met |
 | One-shot width into 2 pF | 50 to 90 ns | 69.0 ns | 55.4 ns (ff_hot), 77.9 ns (ss_cold) | met |
 | Supply power | at most 2.0 mW at tt | 1.91 mW | | met |
-| Offset after trim, hysteresis off | at most 0.5 fC | 0.07 fC | 0.16 fC (ss_hot) | met |
-| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.16 fC (sample 28) | met |
-| Offset before trim, 30 samples (reported) | | | 1.79 fC sigma | |
-| Hysteresis midpoint after trim, 30 samples (reported) | | | -1.03 to +0.69 fC (3 sigma) | |
-| Offset of a code held from 27 C, 1.20 V (project row) | at most 0.5 fC | 0.07 fC | 0.16 fC (ss_hot) | met |
+| Offset after trim, hysteresis off | at most 0.5 fC | 0.07 fC | 0.11 fC (ff_cold) | met |
+| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.33 fC (sample 28) | met |
+| Offset before trim, 30 samples (reported) | | | 1.71 fC sigma | |
+| Hysteresis midpoint after trim, 30 samples (reported) | | | -1.03 to +0.63 fC (3 sigma) | |
+| Offset of a code held from 27 C, 1.20 V (project row) | at most 0.5 fC | 0.07 fC | 0.20 fC (ss_hot) | met |
 | Same, 30 samples at the supply and temperature ends (project row) | at most 0.5 fC | | 0.48 fC (sample 6) | met |
 | Whole channel, exactly three pulses | 3 pulses | 3 | 3 at every corner | met |
 | One pulse for a release that fires DOUT again (project row) | 1 pulse | | 1 (ss_cold) | met |
-| Phase margin, preamplifier loop | at least 45 deg | 104.5 deg | 103.9 deg (ss_cold) | met |
-| Phase margin, pole-zero loop | at least 45 deg | 106.3 deg | 104.8 deg (ff_cold) | met |
-| Start-up settling | at most 20 us | 7.3 us | 8.7 us (ss_hot) | met |
+| Phase margin, preamplifier loop | at least 45 deg | 106.1 deg | 105.5 deg (ff_cold) | met |
+| Phase margin, pole-zero loop | at least 45 deg | 103.8 deg | 102.4 deg (ff_cold) | met |
+| Start-up settling | at most 20 us | 4.8 us | 9.2 us (ss_cold) | met |
 | Trim controller's bench | 0 failures | 0 | | met |
 | Controller outputs unknown after reset | 0 | 0 | | met |
 | Discriminator alone, extracted (disc.toml) | 3 pulses | 3 | 3 at every corner | met |
 | DAC alone, extracted (trimdac.toml) | no wrong step | 0 | 0 at every corner | met |
-| Model's ENC against the transistors' | within 15% | 0.11% | 1.14% (ff_cold) | met |
+| Model's ENC against the transistors' | within 15% | 0.01% | 1.10% (ff_cold) | met |
 | Controller's worst slack, routed, slow and fast corners with 5% derate | at least 0 ns | | 0.35 ns (slow), 0.12 ns (fast) | met |
 | Controller's routing and DRC violations | 0 | 0 | | met |
-| Second OUT pulse per 500 fC hit, model, current uncut (project bound) | at most 0.1% | 7e-6 | 0.20% (ff_hot, narrowest window of the samples) | missed, pending |
+| Second OUT pulse per 500 fC hit, model, current uncut (project bound) | at most 0.1% | 6e-6 | 0.17% (ff_hot, narrowest window of the samples) | missed, pending |
 
-Walk is 7.88 ns at tt, 9.29 ns at ss_hot, 8.61 ns at ss_cold, 7.77 ns at ff_hot and 6.77 ns at ff_cold.
-Before trim the samples needed codes 19 to 44 of the DAC's 64, whose step is 0.22 to 0.25 fC at the corners
-and whose range is 14.1 to 16.0 fC. The offset before trim at the five corners, with no mismatch, is 0.05 to
-0.25 fC. The trim search runs at 20 MHz.
+Walk is 7.89 ns at tt, 9.28 ns at ss_hot, 8.59 ns at ss_cold, 7.76 ns at ff_hot and 6.77 ns at ff_cold.
+Before trim the samples needed codes 19 to 44 of the DAC's 64, whose step is 0.21 to 0.24 fC at the corners
+and whose range is 13.5 to 15.4 fC. The offset before trim at the five corners, with no mismatch, is 0.04 to
+0.24 fC. The trim search runs at 20 MHz. The second-pulse figures come from the `model` bench at tt and ff_hot
+of this revision with the narrowest window of this run's samples (1.05 fC); the CI run itself still used the
+former run's 1.09 fC and gave 0.10% at ff_hot.
 
 ## 2 Drawn blocks
 
@@ -110,28 +112,29 @@ on eight cores, so a wall time is close to one core's time.
 
 | Bench | Run time per corner or sample |
 |---|---|
-| enc, tail | 18 to 28 s |
-| linearity, stability | 32 to 54 s |
-| oneshot | 13 to 15 s |
-| startup | 63 to 81 s |
-| power | 41 s (tt only) |
+| enc, tail | 20 to 30 s |
+| linearity, stability | 29 to 41 s |
+| oneshot | 12 to 16 s |
+| startup | 14 to 26 s |
+| power | 38 s (tt only) |
 | retrigger | 5 s (ss_cold only) |
-| model | 51 to 62 s |
-| walk | 102 to 144 s |
-| trim | 143 to 275 s at the corners, 122 to 232 s a mismatch sample |
-| chain | 229 to 262 s |
-| flow | 96 s (once) |
-| disc, trimdac (extracted, with DRC, LVS and extraction) | 45 and 29 s for a configuration's benches |
+| model | 56 to 65 s |
+| walk | 106 to 146 s |
+| trim | 100 to 208 s at the corners, 94 to 125 s a mismatch sample |
+| chain | 185 to 207 s |
+| flow | 80 s (once) |
+| disc, trimdac (extracted, with DRC, LVS and extraction) | 44 and 31 s for a configuration's benches |
 
 The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, was
-158.2 core-minutes for `signoff/bhidra.toml`, 4.1 for `signoff/disc.toml` and 3.1 for `signoff/trimdac.toml`,
-165.4 core-minutes in all (164.5 in the run before it). That is over the 150 core-minutes that a two-core machine needs for CI's 120-minute
-cap, and the item stands open in `signoff/pending` as `ci_cost`. The machine ran slowly that day: the `enc`
-bench alone took 35 to 37 s of processor time against 27 s two hours before, and a `make signoff`
-40 minutes earlier measured 153.1 core-minutes for nearly the same work. The channel's run took 22.2 minutes on
-eight cores and `.ci/run` 1,426 s. `.ci/run` prints these figures and its own time at the end. The model bench
-and its planted fault add about 10 core-minutes and the flow about 2; the trim decks were made cheaper for them
-(design note 4.5), and the search transient, about half of each mismatch sample, is the next lever.
+102.4 core-minutes for `signoff/bhidra.toml`, 3.2 for `signoff/disc.toml` and 2.7 for `signoff/trimdac.toml`,
+108.4 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
+The channel's run took 17.1 minutes on eight cores and `.ci/run` 1,110 s, with two single-threaded
+simulations of other work running beside it. `.ci/run` prints these figures and its own time at the end. The
+machine's speed moves them by up to a third: the revision before this one measured 164.5 and 165.4
+core-minutes in two clean-clone CI runs and 117.2 core-minutes for the channel in a `make signoff` the next
+day. The search deck's looser charge tolerance, one deck for every trip after the search and shorter
+transients took the trim bench at tt with two samples from 379 s to 264 s of processor time, both run side by
+side (design note 4.6).
 
 ## 6 Folders
 
