@@ -618,8 +618,8 @@ The following was not run or not built. ngspice has no periodic noise
 analysis and its devices make no noise in a transient, so the trim and chain
 benches add seeded noise sized from ``.noise``, an estimate. The passive
 select bits that would centre the RC products were worked out and not built,
-so ENC and walk stay open. A resized discriminator was sized on its schematic
-(design note 2.18) and is not drawn. The crossings of passives against
+so ENC and walk stay open. A resized discriminator was sized and drawn
+(design notes 2.18 and 2.19) and is not adopted. The crossings of passives against
 transistors and the time over threshold run outside CI, at their stated
 points only, and ran on this revision. The
 channel's long records use the model: the second-pulse chance is an estimate

@@ -898,6 +898,34 @@ latch nets near 3 fF and the stage outputs near 10 fF, and a discriminator
 whose delay at small overdrive comes much closer to its delay at large
 overdrive, with current freed elsewhere.
 
+2.19 Kept sizing drawn, not adopted
+-----------------------------------
+
+The kept sizing of note 2.18 was drawn on a branch of ``layout/disc.py``.
+Rows C and D run stage by stage with each tail under its pair, nets that do
+not overlap share the lanes between the rows, and complementary nets keep a
+lane between them. The block shrank from 6,949 to 5,476 um2 and its wiring
+from 249 to 177 fF, and ``signoff/disc.toml`` passed (zero DRC, LVS match,
+three pulses at the five corners on the extraction). The extracted wire fell
+on e1 and e2 from 12 to 7 fF, on d1 and d2 from 29 and 34 to 19 and 21 fF,
+on f1 and f2 from 23 and 20 to 13 and 10 fF, and on x, xb and DOUT from 10
+to 13 fF to 3 or 4 fF, with the coupling between complementary nets from 4
+to 11 fF down to 0.5 to 1.3 fF. The ``walk`` bench on that extraction gave
+7.16 ns at tt and 8.25 ns at ss_hot (7.54 and 8.85 ns with the new sizes on
+the old wiring), against 7.89 and 9.28 ns now, so the row would still miss.
+``trim`` at ff_hot and ``chain`` at ss_cold held their rows, but ``trim`` at
+ss_cold gave no figures: its hysteresis-on trip sweep lost the operating
+point under all three option sets. The new sizes on the old wiring failed
+the same way, one of two reorderings of the extracted netlist converged, and
+the disc bench of the schematic with these sizes had failed there as well,
+so the fault lies in how that sweep finds its operating point with the
+shorter latch. A sweep that starts from a saved operating point, as the
+searches do (note 4.2), is the fix to try first. Until it is in, the drawn
+sizing would void ``offset_trim`` and the held rows at ss_cold, so it was
+not adopted. This is the first recorded design change for the walk row in
+this round (dev runs of ``signoff sim`` and ``signoff run signoff/disc.toml``
+on that branch).
+
 3 One-shot and controller
 =========================
 
