@@ -561,7 +561,8 @@ with a small numpy model of an ideal chain.
      - blocks ``walk``
      - A faster discriminator within the plan's arrangement and a layout with
        short stage outputs and latch nodes. Not done: the budget was measured
-       (design note 2.18) and the redraw is open.
+       and a resized layout drawn (design notes 2.18 and 2.19), which lost
+       the trim bench's operating point at ss_cold and was not adopted.
      - ``walk`` at every corner on the extracted core; the discriminator
        alone in ``signoff/disc.toml``.
    * - N2
