@@ -505,10 +505,8 @@ current uncut, comes from Rice's rate of up-crossings of SO's noise (from
 release level, receding at the tail's slope there (design note 6.6). The
 design's bound is 0.1% of hits for a second OUT pulse. With each corner's
 own window it is at most 2e-5 (ff_cold). With the narrowest window of the 30
-samples, 1.05 fC, it is 0.17% at ff_hot and 6e-6 at tt (``model`` bench at
-those corners after the sign-off run; the sign-off run itself, with the former
-run's 1.09 fC, gave 0.10% at ff_hot and at most 0.0009% elsewhere), over the
-bound at ff_hot. That row is open (``second_pulse`` in
+samples, 1.05 fC, it is 0.17% at ff_hot and at most 0.0018% elsewhere, over
+the bound at ff_hot. That row is open (``second_pulse`` in
 ``signoff/pending``). For 100 fC it is below 2e-8 at every corner.
 
 4.3 Tail fit

@@ -1219,7 +1219,8 @@ Run side by side under equal load, the ``trim`` bench at tt with two samples
 took 264 s of processor time against 379 s before these changes, with the
 same figures. The clean-clone CI run of the next revision, which also holds
 the first noise change of note 1.15, measured 108.4 core-minutes of ``signoff
-run`` over the three configurations.
+run`` over the three configurations with two other simulations beside it,
+and 102.4 core-minutes alone.
 
 5 Crossings outside CI
 ======================
@@ -1362,9 +1363,8 @@ fire level by less than the noise's rms of 0.42 to 0.53 mV. With each corner's o
 below 1e-4 everywhere. With the narrowest window of the 30 samples at tt
 (1.09 fC) it reached 0.20% at ff_hot, where the noise is highest, over the
 design's own bound of 0.1% per hit. After the first noise change of note
-1.15 the narrowest window of the samples is 1.05 fC, and the model bench at
-ff_hot gives 0.17% with it (0.10% with the former 1.09 fC in the CI run of
-that revision). The estimate counts crossings up to 10 GHz of SO's
+1.15 the narrowest window of the samples is 1.05 fC, and the sign-off run
+gives 0.17% at ff_hot with it. The estimate counts crossings up to 10 GHz of SO's
 spectrum, to which the discriminator does not respond, so it is high. A wider
 window would raise the release level above the baseline at 2 fC (note 2.7).
 The miss is listed in ``signoff/pending`` under the project key

@@ -671,8 +671,8 @@ schematics, and of the two drawn blocks alone).
      - ``startup``: 4.2 to 9.2 us with DOUT low. The logic's reset bench
        passes.
    * - R11, K1, A5
-     - 108.4 core-minutes of ``signoff run`` over the three configurations
-       in ``.ci/run`` on a clean clone, 17.1 minutes on eight cores for the
+     - 102.4 core-minutes of ``signoff run`` over the three configurations
+       in ``.ci/run`` on a clean clone, 13.9 minutes on eight cores for the
        channel, inside the 150 core-minutes allowed (design note 4.6).
    * - R12
      - ``power``: 1.91 mW at tt.
@@ -681,8 +681,7 @@ schematics, and of the two drawn blocks alone).
        fires DOUT again. The model's chance of a second OUT pulse per 500 fC
        hit with the current uncut is at most 2e-5 with each corner's own
        window, and 0.17% at ff_hot with the narrowest window of the samples
-       (1.05 fC, model bench at ff_hot), over the design's 0.1%; listed as
-       ``second_pulse``.
+       (1.05 fC), over the design's 0.1%; listed as ``second_pulse``.
    * - A3
      - ``tot`` outside CI: 0.06 to 7.58 us over 5 to 500 fC at tt, in the
        datasheet.

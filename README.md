@@ -54,9 +54,8 @@ ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not 
 Walk is 7.89 ns at tt, 9.28 ns at ss_hot, 8.59 ns at ss_cold, 7.76 ns at ff_hot and 6.77 ns at ff_cold.
 Before trim the samples needed codes 19 to 44 of the DAC's 64, whose step is 0.21 to 0.24 fC at the corners
 and whose range is 13.5 to 15.4 fC. The offset before trim at the five corners, with no mismatch, is 0.04 to
-0.24 fC. The trim search runs at 20 MHz. The second-pulse figures come from the `model` bench at tt and ff_hot
-of this revision with the narrowest window of this run's samples (1.05 fC); the CI run itself still used the
-former run's 1.09 fC and gave 0.10% at ff_hot.
+0.24 fC. The trim search runs at 20 MHz. The second-pulse figures use the narrowest window of the samples
+(1.05 fC).
 
 ## 2 Drawn blocks
 
@@ -112,29 +111,29 @@ on eight cores, so a wall time is close to one core's time.
 
 | Bench | Run time per corner or sample |
 |---|---|
-| enc, tail | 20 to 30 s |
-| linearity, stability | 29 to 41 s |
-| oneshot | 12 to 16 s |
-| startup | 14 to 26 s |
-| power | 38 s (tt only) |
-| retrigger | 5 s (ss_cold only) |
-| model | 56 to 65 s |
-| walk | 106 to 146 s |
-| trim | 100 to 208 s at the corners, 94 to 125 s a mismatch sample |
-| chain | 185 to 207 s |
-| flow | 80 s (once) |
-| disc, trimdac (extracted, with DRC, LVS and extraction) | 44 and 31 s for a configuration's benches |
+| enc, tail | 18 to 32 s |
+| linearity, stability | 25 to 35 s |
+| oneshot | 9 s |
+| startup | 13 to 19 s |
+| power | 30 s (tt only) |
+| retrigger | 3 s (ss_cold only) |
+| model | 45 to 49 s |
+| walk | 95 to 122 s |
+| trim | 66 to 136 s at the corners, 70 to 106 s a mismatch sample |
+| chain | 157 to 168 s |
+| flow | 71 s (once) |
+| disc, trimdac (extracted, with DRC, LVS and extraction) | 40 and 21 s for a configuration's benches |
 
 The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, was
-102.4 core-minutes for `signoff/bhidra.toml`, 3.2 for `signoff/disc.toml` and 2.7 for `signoff/trimdac.toml`,
-108.4 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
-The channel's run took 17.1 minutes on eight cores and `.ci/run` 1,110 s, with two single-threaded
-simulations of other work running beside it. `.ci/run` prints these figures and its own time at the end. The
-machine's speed moves them by up to a third: the revision before this one measured 164.5 and 165.4
-core-minutes in two clean-clone CI runs and 117.2 core-minutes for the channel in a `make signoff` the next
-day. The search deck's looser charge tolerance, one deck for every trip after the search and shorter
-transients took the trim bench at tt with two samples from 379 s to 264 s of processor time, both run side by
-side (design note 4.6).
+97.4 core-minutes for `signoff/bhidra.toml`, 3.2 for `signoff/disc.toml` and 1.9 for `signoff/trimdac.toml`,
+102.4 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
+The channel's run took 13.9 minutes on eight cores and `.ci/run` 900 s. `.ci/run` prints these figures and its
+own time at the end. An earlier clean-clone run of the same circuit, with two other simulations beside it,
+measured 108.4 core-minutes. The machine's speed moves these figures by up to a third: the revision before
+this one measured 164.5 and 165.4 core-minutes in two clean-clone CI runs and 117.2 core-minutes for the
+channel in a `make signoff` the next day. The search deck's looser charge tolerance, one deck for every trip
+after the search and shorter transients took the trim bench at tt with two samples from 379 s to 264 s of
+processor time, both run side by side (design note 4.6).
 
 ## 6 Folders
 
