@@ -30,8 +30,8 @@ XMT1   t1     VBN    VSS    VSS  sg13_lv_nmos w=20u l=1u ng=10 as=3.74p ad=3.74p
 * Diode loads keep d1 and d2 low-impedance, so the latch cannot kick SO.
 * The VBP sources beside them carry 15 uA of each side's current, which
 * lowers the diodes' gm and raises the stage gain at no extra supply current.
-XMD1   d1     d1     VDD    VDD  sg13_lv_pmos w=4.5u l=0.4u      as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XMD2   d2     d2     VDD    VDD  sg13_lv_pmos w=4.5u l=0.4u      as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMD1   d1     d1     VDD    VDD  sg13_lv_pmos w=3u l=0.4u        as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMD2   d2     d2     VDD    VDD  sg13_lv_pmos w=3u l=0.4u        as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMB1   d1     VBP    VDD    VDD  sg13_lv_pmos w=12u l=1u ng=3    as=2.89p ad=2.89p ps=18.63u pd=18.63u
 XMB2   d2     VBP    VDD    VDD  sg13_lv_pmos w=12u l=1u ng=3    as=2.89p ad=2.89p ps=18.63u pd=18.63u
 
@@ -57,15 +57,18 @@ XMB6   f2     VBP    VDD    VDD  sg13_lv_pmos w=12u l=1u ng=3    as=2.89p ad=2.8
 XM3    e1     f1     t2     VSS  sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4    e2     f2     t2     VSS  sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Small devices on twelve VBN units keep the latch nodes light, because
-* their slewing set most of the delay at small overdrive.
+* their slewing set most of the delay at small overdrive. The cross pair,
+* the diodes and their copies M7 and M8 run at minimum length for the same
+* reason. Their mismatch adds about 0.3 mV at SO with hysteresis off, which
+* the narrower stage-1 diodes win back through stage 1's gain.
 XMT2   t2     VBN    VSS    VSS  sg13_lv_nmos w=24u l=1u ng=12 as=4.36p ad=4.36p ps=30.3u pd=30.3u
-XMD3   e1     e1     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD4   e2     e2     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD3   e1     e1     VDD    VDD  sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD4   e2     e2     VDD    VDD  sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The cross pair must beat the diodes' gm plus the output conductances
-* before it latches. At a ratio of 1.8 the window is 2.2 to 3.4 mV at SO over
+* before it latches. At a ratio of 1.9 the window is 1.9 to 3.2 mV at SO over
 * the five corners, so it stays inside the 2 fC threshold.
-XMX3   e1     e2     hs     VDD  sg13_lv_pmos w=1.8u l=0.25u     as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMX4   e2     e1     hs     VDD  sg13_lv_pmos w=1.8u l=0.25u     as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMX3   e1     e2     hs     VDD  sg13_lv_pmos w=1.9u l=0.13u     as=0.646p ad=0.646p ps=4.48u pd=4.48u
+XMX4   e2     e1     hs     VDD  sg13_lv_pmos w=1.9u l=0.13u     as=0.646p ad=0.646p ps=4.48u pd=4.48u
 * HYST low opens the cross pair
 XMH    hs     hystb  VDD    VDD  sg13_lv_pmos w=4u l=0.13u ng=2  as=1.02p ad=1.02p ps=7.02u pd=7.02u
 
@@ -77,10 +80,10 @@ XMHP   hystb  HYST   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u     as=0.204p ad=0.
 * ----------------------------------------------------------------------------
 
 * M7 and M8 copy the latch diodes' currents one to one
-XM7    o1     e1     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM9    o1     o1     VSS    VSS  sg13_lv_nmos w=2u l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM10   x      o1     VSS    VSS  sg13_lv_nmos w=2u l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8    x      e2     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7    o1     e1     VDD    VDD  sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM9    o1     o1     VSS    VSS  sg13_lv_nmos w=1.4u l=0.7u      as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XM10   x      o1     VSS    VSS  sg13_lv_nmos w=1.4u l=0.7u      as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XM8    x      e2     VDD    VDD  sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Output buffer
@@ -88,7 +91,7 @@ XM8    x      e2     VDD    VDD  sg13_lv_pmos w=1u l=0.25u       as=0.34p ad=0.3
 
 * M11 runs near M9's current density from VBP, so it switches close to where
 * V(x) equals V(o1), the point at which the mirror is balanced.
-XM11   xb     x      VSS    VSS  sg13_lv_nmos w=1.6u l=1u        as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XM11   xb     x      VSS    VSS  sg13_lv_nmos w=1.12u l=0.7u     as=0.381p ad=0.381p ps=2.92u pd=2.92u
 XM12   xb     VBP    VDD    VDD  sg13_lv_pmos w=8u l=1u ng=2     as=2.04p ad=2.04p ps=13.02u pd=13.02u
 XMBN   DOUT   xb     VSS    VSS  sg13_lv_nmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBP   DOUT   xb     VDD    VDD  sg13_lv_pmos w=2u l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u

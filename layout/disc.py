@@ -29,6 +29,7 @@ WIRE = 0.3
 EDGE = 0.6
 DEVICE_GAP = 1.6
 COLUMN_PITCH = 0.8
+LANE_GAP = 0.8
 
 
 def box(cell_layer, x1, y1, x2, y2):
@@ -46,7 +47,9 @@ def via(cut, x, y):
 # even strips and its side, net of the odd strips and its side. Side "g" is
 # the gate side, "f" the far side. Rows marked flipped face their gate side
 # down. The input pair is an ABBA quad over rows A and B with dummies, and
-# the stage-1 diodes are split into an ABBA line in row D.
+# the stage-1 diodes are split into an ABBA line in row D. Rows C and D run
+# stage by stage from left to right with each tail and VBP source beside its
+# devices, which keeps the gain and latch nodes short.
 DUMMY = ("nmos", 6, 0.5, 1, "VSS", "VSS", "f", "VSS", "g")
 
 
@@ -55,7 +58,7 @@ def pair_unit(gate, drain):
 
 
 def diode_unit(drain):
-    return ("pmos", 2.25, 0.4, 1, drain, "VDD", "f", drain, "g")
+    return ("pmos", 1.5, 0.4, 1, drain, "VDD", "f", drain, "g")
 
 
 rows = [
@@ -67,43 +70,43 @@ rows = [
                  pair_unit("TB", "d2"), pair_unit("TA", "d1"),
                  pair_unit("TA", "d1"), pair_unit("TB", "d2"), DUMMY, ("ptap", "VSS", "f")]),
     ("C", False, [("ptap", "VSS", "f"),
-                  ("nmos", 8, 0.5, 2, "d1", "t3", "f", "f1", "g"),
-                  ("nmos", 8, 0.5, 2, "d2", "t3", "f", "f2", "g"),
-                  ("nmos", 2, 0.5, 1, "f1", "t2", "f", "e1", "g"),
-                  ("nmos", 2, 0.5, 1, "f2", "t2", "f", "e2", "g"),
-                  ("nmos", 2, 1, 1, "o1", "VSS", "f", "o1", "g"),
-                  ("nmos", 2, 1, 1, "o1", "VSS", "f", "x", "g"),
-                  ("nmos", 1.6, 1, 1, "x", "VSS", "f", "xb", "g"),
-                  ("nmos", 1, 0.13, 1, "xb", "VSS", "f", "DOUT", "g"),
-                  ("nmos", 0.3, 0.13, 1, "HYST", "VSS", "f", "hystb", "g"),
-                  ("ptap", "VSS", "f"),
                   ("nmos", 20, 1, 10, "VBN", "VSS", "g", "t1", "f"),
                   ("ptap", "VSS", "f"),
+                  ("nmos", 8, 0.5, 2, "d1", "t3", "f", "f1", "g"),
+                  ("nmos", 8, 0.5, 2, "d2", "t3", "f", "f2", "g"),
                   ("nmos", 16, 1, 8, "VBN", "VSS", "g", "t3", "f"),
+                  ("ptap", "VSS", "f"),
                   ("nmos", 24, 1, 12, "VBN", "VSS", "g", "t2", "f"),
+                  ("ptap", "VSS", "f"),
+                  ("nmos", 2, 0.5, 1, "f1", "t2", "f", "e1", "g"),
+                  ("nmos", 2, 0.5, 1, "f2", "t2", "f", "e2", "g"),
+                  ("nmos", 1.4, 0.7, 1, "o1", "VSS", "f", "o1", "g"),
+                  ("nmos", 1.4, 0.7, 1, "o1", "VSS", "f", "x", "g"),
+                  ("nmos", 1.12, 0.7, 1, "x", "VSS", "f", "xb", "g"),
+                  ("nmos", 1, 0.13, 1, "xb", "VSS", "f", "DOUT", "g"),
+                  ("nmos", 0.3, 0.13, 1, "HYST", "VSS", "f", "hystb", "g"),
                   ("ptap", "VSS", "f")]),
     ("D", True, [("ntap", "VDD", "f"),
+                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "d1", "g"),
                  diode_unit("d1"), diode_unit("d2"), diode_unit("d2"), diode_unit("d1"),
+                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "d2", "g"),
+                 ("ntap", "VDD", "f"),
+                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "f1", "g"),
                  ("pmos", 3.5, 0.4, 1, "f1", "VDD", "f", "f1", "g"),
-                 ("ntap", "VDD", "f"),
                  ("pmos", 3.5, 0.4, 1, "f2", "VDD", "f", "f2", "g"),
-                 ("pmos", 1, 0.25, 1, "e1", "VDD", "f", "e1", "g"),
-                 ("pmos", 1, 0.25, 1, "e2", "VDD", "f", "e2", "g"),
-                 ("pmos", 1.8, 0.25, 1, "e2", "hs", "f", "e1", "g"),
-                 ("pmos", 1.8, 0.25, 1, "e1", "hs", "f", "e2", "g"),
-                 ("pmos", 1, 0.25, 1, "e1", "VDD", "f", "o1", "g"),
-                 ("pmos", 1, 0.25, 1, "e2", "VDD", "f", "x", "g"),
-                 ("pmos", 4, 0.13, 2, "hystb", "hs", "f", "VDD", "g"),
+                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "f2", "g"),
                  ("ntap", "VDD", "f"),
-                 ("pmos", 0.6, 0.13, 1, "HYST", "VDD", "f", "hystb", "g"),
+                 ("pmos", 1, 0.13, 1, "e1", "VDD", "f", "o1", "g"),
+                 ("pmos", 1, 0.13, 1, "e1", "VDD", "f", "e1", "g"),
+                 ("pmos", 1.9, 0.13, 1, "e2", "hs", "f", "e1", "g"),
+                 ("pmos", 4, 0.13, 2, "hystb", "hs", "f", "VDD", "g"),
+                 ("pmos", 1.9, 0.13, 1, "e1", "hs", "f", "e2", "g"),
+                 ("pmos", 1, 0.13, 1, "e2", "VDD", "f", "e2", "g"),
+                 ("pmos", 1, 0.13, 1, "e2", "VDD", "f", "x", "g"),
+                 ("ntap", "VDD", "f"),
                  ("pmos", 8, 1, 2, "VBP", "VDD", "f", "xb", "g"),
                  ("pmos", 2, 0.13, 1, "xb", "VDD", "f", "DOUT", "g"),
-                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "d1", "g"),
-                 ("ntap", "VDD", "f"),
-                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "d2", "g"),
-                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "f1", "g"),
-                 ("ntap", "VDD", "f"),
-                 ("pmos", 12, 1, 3, "VBP", "VDD", "f", "f2", "g"),
+                 ("pmos", 0.6, 0.13, 1, "HYST", "VDD", "f", "hystb", "g"),
                  ("ntap", "VDD", "f")]),
 ]
 
@@ -196,17 +199,95 @@ for name, flipped, entries, cells, low, high in row_bodies:
             if net not in channel_nets[(name, faces_up)]:
                 channel_nets[(name, faces_up)].append(net)
 
+# The latch nodes take the tracks nearest their devices
+TRACK_ORDER = {
+    ("C", True): ["VSS", "e1", "e2", "o1", "x", "f1", "VBN", "f2", "d1", "xb", "d2"],
+    ("D", False): ["e1", "o1", "e2", "x", "d1", "VBP", "d2", "f1", "f2"],
+}
+for key, order in TRACK_ORDER.items():
+    channel_nets[key].sort(key=lambda net: order.index(net) if net in order else len(order))
+
+
+# Terminal spans along x, ahead of placement, for the columns and lanes
+terminal_span = {}
+for name, flipped, entries, cells, low, high in row_bodies:
+    x = 0.0
+    for entry, cell in zip(entries, cells):
+        for net, term_x, _, side in terminals(entry, cell)[0]:
+            point_x = x - cell.dbbox().left + term_x
+            span = terminal_span.setdefault((name, (side == "g") != flipped, net), [point_x, point_x])
+            span[0], span[1] = min(span[0], point_x), max(span[1], point_x)
+        x += cell.dbbox().width() + DEVICE_GAP
+
+# Nets on several tracks meet on one Metal3 column near the middle of their
+# connections, which keeps the slow latch and gain nodes short.
+nets_tracks, nets_x = {}, {}
+for (name, faces_up, net), (left, right) in terminal_span.items():
+    nets_tracks.setdefault(net, []).append((name, faces_up))
+    nets_x.setdefault(net, []).extend([left, right])
+column_x = {}
+wanted = sorted((sorted(nets_x[net])[len(nets_x[net]) // 2], net)
+                for net in nets_tracks if len(nets_tracks[net]) > 1)
+
+# a close neighbour column goes between complementary columns
+PAIRS = {"TA": "TB", "d1": "d2", "f1": "f2", "e1": "e2"}
+PAIRS.update({second: first for first, second in list(PAIRS.items())})
+for index in range(len(wanted) - 2):
+    (first_x, first), (second_x, second), (third_x, _) = wanted[index:index + 3]
+    if PAIRS.get(first) == second and second_x - first_x < 2 * COLUMN_PITCH and \
+            third_x - second_x < 4 * COLUMN_PITCH:
+        wanted[index + 1], wanted[index + 2] = wanted[index + 2], wanted[index + 1]
+
+last = -1e9
+for x, net in wanted:
+    column_x[net] = max(x, last + COLUMN_PITCH)
+    last = column_x[net]
+
+# Track spans as drawn, out to the column and at least 1 um long
+drawn_span = {}
+for key, (left, right) in terminal_span.items():
+    if key[2] in column_x:
+        left, right = min(left, column_x[key[2]]), max(right, column_x[key[2]])
+    drawn_span[key] = [left, max(right, left + 1.0)]
+
+# In the busy channels nets that do not overlap share a lane, taken in the
+# order above. Overlapping complementary nets keep a lane between them to
+# cut their coupling.
+def clashes(key, index):
+    left, right = drawn_span[key]
+    for other, other_index in lane.items():
+        other_left, other_right = drawn_span[other]
+        if other[:2] != key[:2] or left > other_right + LANE_GAP or other_left > right + LANE_GAP:
+            continue
+        if other_index == index or (PAIRS.get(key[2]) == other[2] and abs(other_index - index) < 2):
+            return True
+    return False
+
+
+lane = {}
+for (name, faces_up) in TRACK_ORDER:
+    for net in channel_nets[(name, faces_up)]:
+        index = 0
+        while clashes((name, faces_up, net), index):
+            index += 1
+        lane[(name, faces_up, net)] = index
+for key, nets in channel_nets.items():
+    if key not in TRACK_ORDER:
+        for index, net in enumerate(nets):
+            lane[(key[0], key[1], net)] = index
+
 
 def channel_height(name, faces_up):
-    return 2 * EDGE + TRACK_PITCH * max(len(channel_nets.get((name, faces_up), [])) - 1, 0)
+    lanes = [index for (row, side, _), index in lane.items() if (row, side) == (name, faces_up)]
+    return 2 * EDGE + TRACK_PITCH * max(lanes + [0])
 
 
 track_y = {}
 for name, flipped, entries, cells, low, high in row_bodies:
     below = channel_height(name, False) if (name, False) in channel_nets else 0.0
     base = y_cursor + below
-    for index, net in enumerate(channel_nets.get((name, False), [])):
-        track_y[(name, False, net)] = base - EDGE - TRACK_PITCH * index
+    for net in channel_nets.get((name, False), []):
+        track_y[(name, False, net)] = base - EDGE - TRACK_PITCH * lane[(name, False, net)]
     origin_y = base + (high if flipped else -low)
     x = 0.0
     for entry, cell in zip(entries, cells):
@@ -223,8 +304,8 @@ for name, flipped, entries, cells, low, high in row_bodies:
         x += bbox.width() + DEVICE_GAP
     row_extent[name] = (base, base + high - low, x)
     top_of_row = base + high - low
-    for index, net in enumerate(channel_nets.get((name, True), [])):
-        track_y[(name, True, net)] = top_of_row + EDGE + TRACK_PITCH * index
+    for net in channel_nets.get((name, True), []):
+        track_y[(name, True, net)] = top_of_row + EDGE + TRACK_PITCH * lane[(name, True, net)]
     y_cursor = top_of_row + (channel_height(name, True) if (name, True) in channel_nets else 0.0)
 
 # n-well over the whole p-channel row
@@ -236,37 +317,17 @@ box(NWELL, -1.0, base - 0.2, width, ceiling + 0.2)
 # Wires
 # ============================================================================
 # Strip or gate to its own track on Metal1, Via1 onto the Metal2 track.
-track_span = {}
 for name, net, x, y, faces_up in placed:
     target = track_y[(name, faces_up, net)]
     end = target + (WIRE / 2 if faces_up else -WIRE / 2)
     box(METAL1, x - WIRE / 2, y, x + WIRE / 2, end)
     via(VIA1, x, target)
-    span = track_span.setdefault((name, faces_up, net), [x, x])
-    span[0], span[1] = min(span[0], x), max(span[1], x)
 
-# Nets on several tracks meet on one Metal3 column near the middle of their
-# connections, which keeps the slow latch and gain nodes short.
-nets_tracks, nets_x = {}, {}
-for (name, faces_up, net), (left, right) in track_span.items():
-    nets_tracks.setdefault(net, []).append((name, faces_up))
-    nets_x.setdefault(net, []).extend([left, right])
-column_x = {}
-wanted = sorted((sorted(nets_x[net])[len(nets_x[net]) // 2], net)
-                for net in nets_tracks if len(nets_tracks[net]) > 1)
-last = -1e9
-for x, net in wanted:
-    column_x[net] = max(x, last + COLUMN_PITCH)
-    last = column_x[net]
-
-for (name, faces_up, net), (left, right) in track_span.items():
+for (name, faces_up, net), (left, right) in drawn_span.items():
     y = track_y[(name, faces_up, net)]
     if net in column_x:
-        left, right = min(left, column_x[net]), max(right, column_x[net])
         via(VIA2, column_x[net], y)
-    right = max(right, left + 1.0)
     box(METAL2, left - WIRE / 2, y - WIRE / 2, right + WIRE / 2, y + WIRE / 2)
-    track_span[(name, faces_up, net)] = [left, right]
 
 for net, tracks in nets_tracks.items():
     if len(tracks) > 1:
@@ -280,7 +341,7 @@ for net, tracks in nets_tracks.items():
 # ============================================================================
 for net in PORTS:
     name, faces_up = nets_tracks[net][0]
-    y, x = track_y[(name, faces_up, net)], track_span[(name, faces_up, net)][1]
+    y, x = track_y[(name, faces_up, net)], drawn_span[(name, faces_up, net)][1]
     box(METAL2_PIN, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
     top.shapes(METAL2_TEXT).insert(db.DText(net, db.DTrans(db.DPoint(x, y))))
 
