@@ -149,9 +149,11 @@ def operating_point(folder, header):
     static pins (mid-scale, hysteresis on) and DOUT low, trying the option
     sets in turn, and the decks with the controller, which start in that
     state, and the gain decks, whose pins are the same, begin from that point
-    and reach it in a few direct iterations. Decks with other pins do not: a
-    start from another code or hysteresis state fell back to a transient
-    operating point.
+    and reach it in a few direct iterations. The trip deck starts from it as
+    well, although its code and hysteresis differ: without it the resized
+    discriminator's hysteresis-on sweeps at ss_cold failed gmin and source
+    stepping under every option set, and with it every sweep of that deck
+    converged at the five corners and on two mismatch samples.
     """
     if header in _nodesets:
         return _nodesets[header]
@@ -280,6 +282,10 @@ def found_code_trips(folder, header, code, vdd, others=(), ends=(), hyst_step=TR
     5 mV off, and the found code's firing trip. Returns the figures by label
     (fire_off, fire_on, release_on and the others' labels) and a list of
     (gain, fire) for the ends.
+
+    Every sweep starts from the run's operating point, which has DOUT low.
+    The release sweep starts with DOUT high, but 10 mV below the baseline the
+    latch has one state, so the start point only seeds the iterations.
     """
     lines = [
         f"echo \"code = {code}\" > {name}.txt",
@@ -300,6 +306,7 @@ def found_code_trips(folder, header, code, vdd, others=(), ends=(), hyst_step=TR
             *trip_lines(name, f"fire_end{index}", TRIMMED_SPAN, TRIP_STEP),
         ]
     body = "\n".join([
+        operating_point(folder, header),
         ".param noise_rms=0 vth=0 vth_at=0",
         static_pins(code, 0),
         "Vsup   vdd   0  {vdd}",
