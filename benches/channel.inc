@@ -41,6 +41,10 @@ Bnoise   thr_src  thr_n    v = v(nvote) * v(ngate) + v(nwhite)
 Vnoise   thr_src  thr_n    dc 0
 .endif
 
-Xch      in thr vbl hyst search trim5 trim4 trim3 trim2 trim1 trim0 dout out ibias vdd 0
+* Shaping select code by the production rule
+.include select_pins.inc
+
+Xch      in thr vbl hyst search trim5 trim4 trim3 trim2 trim1 trim0
++        sel3 sel2 sel1 sel0 dout out ibias vdd 0
 +        bhidra_channel
 Cload    out      0        2p

@@ -48,6 +48,9 @@ STATIC_PINS = f"""\
 .param code=32 hyst=1 search=0
 .include {ROOT / 'benches' / 'static_pins.inc'}"""
 
+# The shaper's select pins by the benches' rule, for decks without channel.inc
+SELECT_PINS = f".include {ROOT / 'benches' / 'select_pins.inc'}"
+
 
 def stepped_pins(codes, hold, vdd, hyst, edge=1e-9):
     """Pins as static_pins.inc makes them, with the code stepping through `codes`."""
@@ -139,10 +142,11 @@ def front(folder, header):
         ".param vth=5m extra_c=0",
         BIAS,
         STATIC_PINS,
+        SELECT_PINS,
         "Xtube    in       tube     0         tube",
         "Cextra   tube     0        {extra_c}",
         "Xpreamp  in in po vbn vbt vcp vcl vdd 0 preamp",
-        "Xshaper  po sum sum so vbn vbp vcp vdd 0 shaper",
+        "Xshaper  po sum sum so sel3 sel2 sel1 sel0 vbn vbp vcp vdd 0 shaper",
         BACK_END,
         "Iin      in       0        dc 0 ac 1",
         ".control",
@@ -189,8 +193,9 @@ def shaper(folder, header, po_v):
         ".param vth=5m",
         BIAS,
         STATIC_PINS,
+        SELECT_PINS,
         f"Vpo      po       0        dc {po_v:.6f} ac 1",
-        "Xshaper  po sum sum so vbn vbp vcp vdd 0 shaper",
+        "Xshaper  po sum sum so sel3 sel2 sel1 sel0 vbn vbp vcp vdd 0 shaper",
         BACK_END,
         ".control",
         f"ac {AC_SPAN}",
