@@ -14,7 +14,7 @@ LOGIC_TB   := $(BUILD)/tests/trim_sar_tb.vvp $(BUILD)/tests/trim_sar_reset_tb.vv
 GDS        := $(BUILD)/gds/disc.gds $(BUILD)/gds/trimdac.gds
 KLAYOUT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout plots curves logic-bench flow dispersion typical crossings signoff cost pending check test clean FORCE
+.PHONY: all build layout plots curves logic-bench flow dispersion typical crossings band signoff cost pending check test clean FORCE
 
 all: typical
 
@@ -97,6 +97,25 @@ crossings: build
 	  'signoff sim benches/outside.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/crossings/$$0_$$1 \
 	   > $(BUILD)/crossings/$$0_$$1.log 2>&1; grep -E "^$$0 $$1:|row " $(BUILD)/crossings/$$0_$$1.log' \
 	  | tee $(BUILD)/crossings.txt
+
+# ============================================================================
+# Select code off the rule, outside CI
+# ============================================================================
+# Each run is a copy of the sources with select_shift moved, so that ENC at
+# ff_hot is shown with the capacitors one and two steps small and walk at
+# ss_hot with them one and two steps large.
+BAND_RUNS  := enc:ff_hot:-1 enc:ff_hot:-2 walk:ss_hot:1 walk:ss_hot:2
+
+band: build
+	@mkdir -p $(BUILD)/band
+	@for run in $(BAND_RUNS); do echo $$run | tr : ' '; done | xargs -P $$(nproc) -n 3 sh -c \
+	  'tree=$(BUILD)/band/$$0_$$1_$$2; rm -rf $$tree; mkdir -p $$tree/$(BUILD); \
+	   git ls-files | tar -cf - -T - | tar -xf - -C $$tree; cp -r $(BUILD)/gds $(BUILD)/rtl $$tree/$(BUILD); \
+	   sed -i "s/^\.param select_shift = 0$$/.param select_shift = $$2/" $$tree/benches/select_pins.inc; \
+	   grep -q "select_shift = $$2$$" $$tree/benches/select_pins.inc || { echo "$$tree: no select_shift"; exit 1; }; \
+	   (cd $$tree && signoff sim signoff/bhidra.toml $$0 --corner $$1 --samples 0 --out run) > $$tree.log 2>&1; \
+	   echo "shift $$2: $$(grep -E "^$$0 $$1:" $$tree.log)"' \
+	  | tee $(BUILD)/band.txt
 
 # ============================================================================
 # Threshold dispersion from the model, over a sign-off run's figures

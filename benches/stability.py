@@ -56,12 +56,17 @@ def probed_top(text):
 
 
 def probed_fixture(text):
-    """channel.inc with the probed top and its loop ports."""
+    """channel.inc with the probed top and its loop ports.
+
+    The text is pasted into a deck in the run folder, so its own includes
+    are made absolute against benches/.
+    """
     pattern = re.compile(rf"^(\+\s+){TOP}\s*$", re.MULTILINE)
     fixture, count = pattern.subn(rf"\1pfb sfb sum {PROBED}", text)
     if count != 1:
         raise ProbeError("channel.inc has no single instance of the top")
-    return fixture
+    include = re.compile(r"^\.include\s+(?!/)(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+    return include.sub(lambda match: f".include {ROOT / 'benches' / match.group(1)}", fixture)
 
 
 def probes():

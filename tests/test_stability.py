@@ -58,3 +58,11 @@ def test_fixture_uses_the_probed_top():
     assert f"pfb sfb sum {stability.PROBED}" in fixture
     with pytest.raises(stability.ProbeError):
         stability.probed_fixture("Xch in out bhidra_other\n")
+
+
+def test_fixture_includes_resolve_outside_the_run_folder():
+    fixture = stability.probed_fixture((ROOT / "benches" / "channel.inc").read_text())
+    includes = [line.split()[1] for line in fixture.splitlines() if line.lower().startswith(".include")]
+    assert includes, "channel.inc includes the select pins"
+    for path in includes:
+        assert Path(path).is_absolute() and Path(path).is_file()
