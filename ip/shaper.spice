@@ -25,15 +25,16 @@ XMSINK  OUT   VBNF  VSS   VSS  sg13_lv_nmos w=20u  l=1u    ng=10  as=4.4p  ad=3.
 * stability bench can open the loop there.
 * C2 and C3 are 0.835 of their typical value plus binary segments of 0.0275,
 * so codes 0 to 15 hold R2C2 and R3C3 from 1.21 down to 0.81 of the kit's
-* typical sheet values (code 6 at typical). C1 moves half as far, so the zero
-* follows RfCf halfway: held fully, the tail at ss_hot rose to 10.4%.
+* typical sheet values (code 6 at typical). C1 moves a quarter as far, so the
+* zero follows RfCf: held fully, the tail at ss_hot rose to 10.4%, and
+* linearity at ff_hot to 5.7%.
 * zero R1C1 45 ns, 20% below the fitted middle exponential
 XR1     PO    FB    VSS  rppd w=1u l=37.55u b=8
-XC1     PO    FB    cap_cmim w=17.43u l=17.43u
-XC1S0   PO    P0    cap_cmim w=2.13u  l=2.13u
-XC1S1   PO    P1    cap_cmim w=3.02u  l=3.02u
-XC1S2   PO    P2    cap_cmim w=4.27u  l=4.27u
-XC1S3   PO    P3    cap_cmim w=6.04u  l=6.04u
+XC1     PO    FB    cap_cmim w=17.82u l=17.82u
+XC1S0   PO    P0    cap_cmim w=1.51u  l=1.51u
+XC1S1   PO    P1    cap_cmim w=2.13u  l=2.13u
+XC1S2   PO    P2    cap_cmim w=3.02u  l=3.02u
+XC1S3   PO    P3    cap_cmim w=4.27u  l=4.27u
 * pole R2C2 11 ns, high-frequency gain C1/C2 about 2.8
 XR2     OUT   FB    VSS  rppd w=1u l=32.58u b=6
 XC2     OUT   FB    cap_cmim w=9.89u  l=9.89u
@@ -56,14 +57,14 @@ XC3S3   SO    S3    cap_cmim w=7.25u  l=7.25u
 * Gates at SUM's level, about 0.49 V at ss_cold and 1.08 V, where a 4u/8u
 * gate measured 4.3 kohm. Widths hold Ron times the segment under 0.1 ns
 * there. The SUM side is the shared middle diffusion of two fingers.
-XN1S0   P0    ON0   SUM   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u  pd=3.68u
-XP1S0   P0    OFF0  SUM   VDD  sg13_lv_pmos w=3u   l=0.13u ng=2 as=1.02p ad=0.51p ps=6.68u  pd=3.34u
-XN1S1   P1    ON1   SUM   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 as=1.02p ad=0.51p ps=6.68u  pd=3.34u
-XP1S1   P1    OFF1  SUM   VDD  sg13_lv_pmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=12.68u pd=6.34u
-XN1S2   P2    ON2   SUM   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=12.68u pd=6.34u
-XP1S2   P2    OFF2  SUM   VDD  sg13_lv_pmos w=12u  l=0.13u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
-XN1S3   P3    ON3   SUM   VSS  sg13_lv_nmos w=11u  l=0.13u ng=2 as=3.74p ad=1.87p ps=22.68u pd=11.34u
-XP1S3   P3    OFF3  SUM   VDD  sg13_lv_pmos w=22u  l=0.13u ng=2 as=7.48p ad=3.74p ps=44.68u pd=22.34u
+XN1S0   P0    ON0   SUM   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XP1S0   P0    OFF0  SUM   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XN1S1   P1    ON1   SUM   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u  pd=3.68u
+XP1S1   P1    OFF1  SUM   VDD  sg13_lv_pmos w=3u   l=0.13u ng=2 as=1.02p ad=0.51p ps=6.68u  pd=3.34u
+XN1S2   P2    ON2   SUM   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 as=1.02p ad=0.51p ps=6.68u  pd=3.34u
+XP1S2   P2    OFF2  SUM   VDD  sg13_lv_pmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=12.68u pd=6.34u
+XN1S3   P3    ON3   SUM   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=12.68u pd=6.34u
+XP1S3   P3    OFF3  SUM   VDD  sg13_lv_pmos w=12u  l=0.13u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
 XN2S0   Q0    ON0   SUM   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XP2S0   Q0    OFF0  SUM   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XN2S1   Q1    ON1   SUM   VSS  sg13_lv_nmos w=2u   l=0.13u ng=2 as=0.68p ad=0.34p ps=4.68u  pd=2.34u
