@@ -110,6 +110,30 @@ def control():
     return "\n".join(lines)
 
 
+# With the resized discriminator the spice3 gmin stepping spent 10 minutes at
+# ss_cold and failed every AC operating point, where dynamic stepping took 21 s
+OP_OPTIONS = (".options noopiter gminsteps=1", ".options gminsteps=1", "")
+
+
+def run_with_fallback(folder, body, header):
+    """Run the loop-gain deck, trying each option set until every AC run has its operating point."""
+    failures = []
+    for options in OP_OPTIONS:
+        (folder / "stability.txt").write_text("")
+        text = spicerun.deck("loop gain", (options + "\n" if options else "") + body, header, channel=False)
+        try:
+            log = spicerun.run(folder, "stability", text)
+        except spicerun.SpiceError as error:
+            failures.append(str(error))
+        else:
+            lowered = log.lower()
+            if "operating point failed" not in lowered and "transient op started" not in lowered:
+                return log
+            failures.append("stability: an AC operating point failed or fell back to a transient one")
+        print(f"{failures[-1]}; run again with the next options", file=sys.stderr)
+    raise spicerun.SpiceError("; ".join(failures))
+
+
 def main():
     folder = Path(spicerun.environment("SIGNOFF_DIR"))
     header = spicerun.corner_header()
@@ -126,8 +150,7 @@ def main():
         probes(),
         control(),
     ])
-    (folder / "stability.txt").write_text("")
-    spicerun.run(folder, "stability", spicerun.deck("loop gain", body, header, channel=False))
+    run_with_fallback(folder, body, header)
     figures = measure.read_figures(folder / "stability.txt")
     for name in LOOPS:
         print(f"pm_{name}_deg = {figures[f'pm_{name}_deg']:.6g}")
