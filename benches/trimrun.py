@@ -26,6 +26,16 @@ TRIP_SPAN = 0.02
 TRIMMED_SPAN = 0.01
 TRIP_STEP = 1e-4
 
+# A sweep point that leaves DOUT near half the supply holds the one-shot's
+# input stage at its threshold too, and there Newton, gmin and source
+# stepping all failed (ff_cold at code 0, mismatch samples 20 and 23); the
+# transient fallback gave sample 23 a DOUT of 0.07 V for a DC 0.62 V. KLU and
+# a larger itl2 each cleared only some of these points. Each sweep echoes its
+# label to stderr, where ngspice writes its notes in order, and a sweep that
+# fell back or failed runs again on a grid moved half a step.
+SWEEP_MARK = "sweep"
+SWEEP_LINE = re.compile(rf"^{SWEEP_MARK} (\S+)$", re.MULTILINE)
+
 # Search timing at 20 MHz
 CLOCK_PERIOD = 50e-9
 RESET_END = 0.2e-6
@@ -238,15 +248,16 @@ def gain_and_noise(folder, header, name="gain"):
     return gain, measure.noise_rms(frequency, density)
 
 
-def trip_lines(name, label, span, step, release=False):
+def trip_lines(name, label, span, step, release=False, shift=0.0):
     """Control lines for one trip of DOUT, written to `name`.txt as `label`.
 
     A fire is swept from +span down, where DOUT starts low, and a release
-    from -span up, where it starts high.
+    from -span up, where it starts high. A shift starts the sweep that much
+    beyond the span, which moves every point by it.
     """
     sign = -1 if release else 1
     return [
-        f"dc vth {sign * span:g} {-sign * span:g} {-sign * step:g}",
+        f"dc vth {sign * (span + shift):g} {-sign * span:g} {-sign * step:g}",
         f"meas dc {label} find v-sweep when v(dout)=v(half) cross=1",
         f"echo \"{label} = $&{label}\" >> {name}.txt",
     ]
@@ -255,6 +266,11 @@ def trip_lines(name, label, span, step, release=False):
 def code_lines(code, vdd):
     """Control lines that set the static pins to `code`."""
     return [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
+
+
+def pin_lines(code, vdd, hyst):
+    """Control lines that set the trim code and hysteresis at the deck's own supply."""
+    return [f"alter vhyst dc={vdd * hyst:g}", *code_lines(code, vdd)]
 
 
 def supply_lines(code, vdd, temp):
@@ -267,6 +283,45 @@ def supply_lines(code, vdd, temp):
         "alter vsrch dc=0",
         *code_lines(code, vdd),
     ]
+
+
+def at_fault(text):
+    """Whether a part of a log shows a transient operating point, an error or a fault."""
+    lowered = text.lower()
+    if "transient op started" in lowered:
+        return True
+    return any(line.strip().startswith("error") or any(fault in line for fault in spicerun.FAULTS)
+               for line in lowered.splitlines())
+
+
+def fallen_sweeps(log, labels):
+    """Labels of the sweeps whose part of a trip deck's log is at fault.
+
+    The part of a sweep runs from its label on stderr to the next label.
+    Raises if a label is missing or the log is at fault before the first.
+    """
+    marks = list(SWEEP_LINE.finditer(log))
+    if [mark.group(1) for mark in marks] != list(labels):
+        raise spicerun.SpiceError("the trip deck did not reach every sweep")
+    if at_fault(log[:marks[0].start()]):
+        raise spicerun.SpiceError("the trip deck failed ahead of its first sweep")
+    ends = [mark.start() for mark in marks[1:]] + [len(log)]
+    return [mark.group(1) for mark, end in zip(marks, ends) if at_fault(log[mark.end():end])]
+
+
+def kept_figures(path, dropped):
+    """The 'name = number' lines of `path` other than those named in `dropped`,
+    whose values a failed sweep may have left empty."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        label, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or label in dropped:
+            continue
+        try:
+            figures[label] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"{path}: not a number for {label}") from None
+    return figures
 
 
 def found_code_trips(folder, header, code, vdd, others=(), ends=(), hyst_step=TRIP_STEP,
@@ -286,39 +341,74 @@ def found_code_trips(folder, header, code, vdd, others=(), ends=(), hyst_step=TR
     Every sweep starts from the run's operating point, which has DOUT low.
     The release sweep starts with DOUT high, but 10 mV below the baseline the
     latch has one state, so the start point only seeds the iterations.
+
+    Each sweep sets its own pins, and its first point is a fresh operating
+    point, so the sweeps that fell back or failed run again by themselves
+    in a second deck, `name`_shifted, on grids moved half a step. That deck
+    takes the option sets in turn and refuses any transient operating point.
     """
-    lines = [
-        f"echo \"code = {code}\" > {name}.txt",
-        *trip_lines(name, "fire_off", TRIMMED_SPAN, TRIP_STEP),
-        f"alter vhyst dc={vdd:g}",
-        *trip_lines(name, "fire_on", TRIMMED_SPAN, hyst_step),
-        *trip_lines(name, "release_on", TRIMMED_SPAN, hyst_step, release=True),
-        "alter vhyst dc=0",
+    sweeps = [
+        ("fire_off", pin_lines(code, vdd, 0), TRIMMED_SPAN, TRIP_STEP, False),
+        ("fire_on", pin_lines(code, vdd, 1), TRIMMED_SPAN, hyst_step, False),
+        ("release_on", pin_lines(code, vdd, 1), TRIMMED_SPAN, hyst_step, True),
     ]
-    for label, other, span, step in others:
-        lines += [*code_lines(other, vdd), *trip_lines(name, label, span, step)]
+    sweeps += [(label, pin_lines(other, vdd, 0), span, step, False)
+               for label, other, span, step in others]
     for index, (end_vdd, end_temp) in enumerate(ends):
-        lines += [
+        setup = [
             *supply_lines(code, end_vdd, end_temp),
             "alter vth dc=5m",
             f"tran 0.1n {GAIN_STOP:g} 0 0.5n",
             f"wrdata {name}_gain{index}.txt v(xch.so) v(vbl)",
-            *trip_lines(name, f"fire_end{index}", TRIMMED_SPAN, TRIP_STEP),
         ]
-    body = "\n".join([
-        operating_point(folder, header),
-        ".param noise_rms=0 vth=0 vth_at=0",
-        static_pins(code, 0),
-        "Vsup   vdd   0  {vdd}",
-        "Vhalf  half  0  {vdd/2}",
-        f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
-        ".save v(xch.so) v(vbl) v(dout) v(half)",
-        ".control",
-        *lines,
-        ".endc",
-    ])
-    run_static(folder, name, f"trip points of code {code}", body, header)
-    figures = measure.read_figures(Path(folder) / f"{name}.txt")
+        sweeps.append((f"fire_end{index}", setup, TRIMMED_SPAN, TRIP_STEP, False))
+
+    def body(chosen, results, shift):
+        lines = [f"echo \"code = {code}\" > {results}.txt"]
+        for label, setup, span, step, release in chosen:
+            lines += [
+                f"echo \"{SWEEP_MARK} {label}\" >> /dev/stderr",
+                *setup,
+                *trip_lines(results, label, span, step, release, shift * step),
+            ]
+        return "\n".join([
+            operating_point(folder, header),
+            ".param noise_rms=0 vth=0 vth_at=0",
+            static_pins(code, 0),
+            "Vsup   vdd   0  {vdd}",
+            "Vhalf  half  0  {vdd/2}",
+            f"Xhit   tube  0  hit q={Q_GAIN:g} td={HIT_START:g}",
+            ".save v(xch.so) v(vbl) v(dout) v(half)",
+            ".control",
+            *lines,
+            ".endc",
+        ])
+
+    # every sweep on its own grid, first option set
+    title = f"trip points of code {code}"
+    text = spicerun.deck(title, OP_OPTIONS[0] + "\n" + body(sweeps, name, 0.0), header)
+    path = Path(folder) / f"{name}.log"
+    path.unlink(missing_ok=True)
+    try:
+        log, failure = spicerun.run(folder, name, text), None
+    except spicerun.SpiceError as error:
+        if not path.is_file():
+            raise
+        log, failure = path.read_text(), error
+    fallen = fallen_sweeps(log, [sweep[0] for sweep in sweeps])
+    if failure is not None and not fallen:
+        raise failure
+    figures = kept_figures(Path(folder) / f"{name}.txt", fallen)
+
+    # fallen sweeps half a step over
+    if fallen:
+        print(f"{name}: {', '.join(fallen)} fell back or failed; run again half a step over",
+              file=sys.stderr)
+        retry = f"{name}_shifted"
+        chosen = [sweep for sweep in sweeps if sweep[0] in fallen]
+        run_static(folder, retry, title, body(chosen, retry, 0.5), header)
+        figures.update(measure.read_figures(Path(folder) / f"{retry}.txt"))
+
     held = [(read_gain(Path(folder) / f"{name}_gain{index}.txt"), figures[f"fire_end{index}"])
             for index in range(len(ends))]
     return figures, held

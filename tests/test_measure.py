@@ -322,6 +322,54 @@ def test_stimulus_reset_and_start_windows():
     assert rows[-1][0] > trimrun.search_end() + 10e-6
 
 
+# ---- Trip deck ---------------------------------------------------------------
+TRIP_LABELS = ["fire_off", "fire_pre", "fire_end0"]
+FALLBACK = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def trip_log(parts, preamble=""):
+    """stdout, then stderr with each sweep's label ahead of its notes, as spicerun.run joins them."""
+    stdout = "Circuit: trip points of code 35\n\nNo. of Data Rows : 201\n"
+    stderr = preamble + "".join(f"sweep {label}\n{notes}" for label, notes in parts)
+    return stdout + "\n" + stderr
+
+
+def test_fallen_sweeps_names_each_sweep_at_fault():
+    failed = ("Error: The operating point could not be simulated successfully.\n"
+              "doAnalyses: DC:  Timestep too small;  vth = 0.016: trouble with node \"ibias\"\n")
+    log = trip_log([("fire_off", ""), ("fire_pre", FALLBACK), ("fire_end0", failed)])
+    assert trimrun.fallen_sweeps(log, TRIP_LABELS) == ["fire_pre", "fire_end0"]
+
+    settled = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    log = trip_log([("fire_off", settled), ("fire_pre", ""), ("fire_end0", "")])
+    assert trimrun.fallen_sweeps(log, TRIP_LABELS) == []
+
+
+def test_fallen_sweeps_refuses_a_deck_it_cannot_split():
+    with pytest.raises(trimrun.spicerun.SpiceError):
+        trimrun.fallen_sweeps(trip_log([("fire_off", ""), ("fire_pre", FALLBACK)]), TRIP_LABELS)
+    log = trip_log([(label, "") for label in TRIP_LABELS], preamble="Error: unable to open input file\n")
+    with pytest.raises(trimrun.spicerun.SpiceError):
+        trimrun.fallen_sweeps(log, TRIP_LABELS)
+
+
+def test_kept_figures_leave_out_the_fallen_sweeps(tmp_path):
+    path = tmp_path / "trips.txt"
+    path.write_text("code = 33\nfire_off = -4.95786E-05\nfire_end0 = \nfire_end63 = -0.01475\n")
+    assert trimrun.kept_figures(path, ["fire_end0"]) == {
+        "code": 33, "fire_off": pytest.approx(-4.95786e-5), "fire_end63": pytest.approx(-0.01475)}
+    with pytest.raises(measure.MeasureError):
+        trimrun.kept_figures(path, [])
+
+
+def test_shifted_trip_sweep_starts_beyond_the_span():
+    fire = trimrun.trip_lines("trips", "fire_off", 0.01, 1e-4, shift=5e-5)
+    release = trimrun.trip_lines("trips", "release_on", 0.01, 2e-4, release=True, shift=1e-4)
+    assert fire[0] == "dc vth 0.01005 -0.01 -0.0001"
+    assert release[0] == "dc vth -0.0101 0.01 0.0002"
+
+
 # ============================================================================
 # Discriminator bench
 # ============================================================================
