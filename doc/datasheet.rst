@@ -54,6 +54,10 @@ The macro has the pins in the following table.
      - digital in
      - Offset-trim code, offset binary. A higher code raises the effective
        threshold. Mid-scale is 100000.
+   * - SEL3..SEL0
+     - digital in
+     - Shaping select code, static. Set once from R times C measured at
+       27 C and 1.20 V (section 3.3). Code 6 at typical passives.
    * - DOUT
      - digital out
      - Discriminator output, high while SO is below THR.
@@ -127,7 +131,38 @@ feed with a time constant of 4.8 ms, so the baseline drifts by a few
 millivolts. A search must start at least 25 ms after the supply and the high
 voltage are up, or the drift is trimmed into the code.
 
-3.3 Detector model
+3.3 Shaping select code
+-----------------------
+
+The shaping time constants follow the product of the kit's rppd and cmim,
+which spans 0.81 to 1.21 of typical over the process. The static code on
+SEL3..SEL0 adds capacitor segments to C2 and C3 (and a quarter as much to
+C1) in steps of 2.75% of their typical value, so the nearest code holds
+R2C2 and R3C3 within about +-1.7% of typical. The code is set once from R
+times C measured at 27 C and 1.20 V, by the rule of the following table,
+where x is that product over its typical value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Rule
+   * - Code
+     - nearest integer to (1/x - 0.835) / 0.0275, limited to 0 to 15
+   * - Typical passives (x = 1)
+     - 6
+   * - x = 1.21 (ss corners)
+     - 0
+   * - x = 0.81 (ff corners)
+     - 15
+
+The benches set the code by this rule from the corner's sheet values. The
+block that measures x on the macro is not yet part of the channel, so
+production must for now take x from the process control monitor of the
+wafer.
+
+3.4 Detector model
 ------------------
 
 Every bench and the model drive the channel with one detector model. The wire

@@ -125,8 +125,8 @@ VBL copy are now one instance a finger, and M1 ten instances, to be drawn
 as interleaved common-centroid rows. Every device together then gave
 3.98 mV sigma, 1.8 fC. The gain rests on the kit's per-instance model.
 
-1.11 Passive select bits, not built
------------------------------------
+1.11 Passive select bits, scratch prototype
+-------------------------------------------
 
 A worked design holds the RC product with select bits that switch C1 and C2
 together and C3 to VSS, with R3 and Rf fixed. Rf cannot be switched: in
@@ -138,7 +138,7 @@ to 1473 e and the high one from 5.79 ns to 5.41 ns of chain walk, with
 near 1518 e and 5.38 ns at the band's two ends, over both budgets with the
 discriminator's 1.5 ns, so the bits alone do not close the rows. The
 production measurement would be a ratiometric one-shot timer drawn like Rf
-and switched by the same bits. The select bits were not built.
+and switched by the same bits. Note 1.16 gives the select bits as built.
 
 1.12 Held offset moving with the bias lines' supply error
 --------------------------------------------------------
@@ -491,6 +491,143 @@ with M1 (987 e), Rf, R1, R2, R3, the cascode and the discriminator
 unchanged. The preamp core at 1.25 times its current gave 1514 e for about
 0.33 mW more. This is the first of the recorded design changes for the ENC
 row, and the row stays open.
+
+1.16 Passive select bits
+------------------------
+
+Four static bits SEL3..SEL0 switch capacitor segments of the shaper. C2 and
+C3 are each 0.835 of their typical value plus binary segments of 0.0275, so
+code 0 to 15 takes them from 0.835 to 1.248 times typical and holds R2C2 and
+R3C3 for rppd and cmim from 1.21 down to 0.81 of their typical product. C1
+moves a quarter as far (0.959 to 1.062). The C1 and C2 segments switch at
+SUM through transmission gates, the C3 segments to VSS through an nMOS. An
+off segment is shorted to its driven plate (PO, OUT or SO) by a 0.3 um
+nMOS, so that its inner node never leaves the rails. The gate drivers run
+from VDD through a 1 us rppd and cmim filter, because the on gates couple
+the supply into SUM. Rf, R1, R2 and R3 are never switched, so the trim
+current's path holds no switch. A transmission gate of 4 um nMOS and 8 um
+pMOS measured 4.3 kohm at SUM's level (0.485 V) at ss, -10 C and 1.08 V,
+and every gate is sized for Ron times its segment under 0.1 ns there. At
+the ss corners the code is 0 and every segment is off, so Ron matters only
+at the crossings of ss transistors with low passives.
+
+Production is to measure R times C at 27 C and 1.20 V and set the nearest
+code. Every bench sets the code by that rule from its corner's own rppd
+sheet resistance and cmim area capacitance (``benches/select_pins.inc``),
+which is the measurement without its error: 6 at tt, 0 at ss_hot and
+ss_cold (R times C 1.010 of typical) and 15 at ff_hot and ff_cold (1.011).
+The measuring block is not in the channel yet (note 1.17).
+
+The design was reached in the tries of the following table (``signoff sim``
+of single benches, extracted DAC; the discriminator of note 2.10 up to the
+row "C1 half" and the redrawn one of note 2.19 from there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Try
+     - ENC ff_hot (e)
+     - Walk ss_hot (ns)
+     - Tail ss_hot (%)
+     - Linearity ff_hot (%)
+     - Kept
+   * - none (landed channel)
+     - 1595
+     - 9.28
+     - below 8.65
+     - 3.82
+     -
+   * - C1, C2, C3 scaled by hand, no switches
+     - 1421
+     - 8.79
+     - 10.55
+     - 5.20
+     - no
+   * - the same with the switches and clamps
+     - 1392
+     - 9.12
+     - 10.43
+     - 5.68
+     - no
+   * - switches at half width (Ron times C 0.2 ns)
+     -
+     - 8.99
+     -
+     -
+     - no
+   * - C1 unswitched, by hand, no switches
+     - 1482
+     - 8.76
+     - 6.81
+     - 4.20
+     - no
+   * - C1 half as far, by hand, no switches
+     - 1447
+     - 8.79
+     - 8.56
+     - 4.58
+     - no
+   * - C1 half as far, switches
+     - 1431
+     - 9.00
+     - 8.50
+     - 4.88
+     - no
+   * - the same, redrawn discriminator
+     - 1421
+     - 7.98
+     - 8.45
+     - 5.13
+     - no
+   * - C1 unswitched, redrawn discriminator
+     - 1467
+     -
+     -
+     - 4.65
+     - no
+   * - C1 a quarter as far, switches, redrawn discriminator
+     - 1442
+     - 7.93
+     - 7.58
+     - 4.85
+     - yes
+   * - the same with C3 0.85 times smaller
+     - 1462
+     - 7.82
+     -
+     - 5.00
+     - no
+
+Holding R1C1 with R2C2 left RfCf, which no bit can reach, to move the tail
+with the passives: RfCf against R1C1 sets the share left at 100 ns, which
+rose to 10.4% at ss_hot. Holding the shaping at ff_hot also raised SO's
+peak there, and linearity with it. A zero that follows RfCf part of the way
+trades the tail at ss_hot against linearity and ENC at ff_hot, and a
+quarter of C2's range for C1 keeps all three inside their limits. The
+switches' load on SUM slows the shaper's loop, which costs 0.2 to 0.3 ns of
+walk and gains about 25 e of ENC at ff_hot.
+
+The code off the rule (``make band``, outside CI, kept design) gives ENC at
+ff_hot of 1452 and 1463 e with the codes one and two steps low (R2C2 1.2%
+and 3.4% under typical, against 1.1% over with the rule's code), and walk
+at ss_hot of 8.03 and 8.12 ns with the codes one and two steps high (4.4%
+and 7.7% over, against 1.0%). This is the second recorded design change for both rows.
+
+1.17 Measurement of R times C, not in the channel
+--------------------------------------------------
+
+The code must come from R times C measured on the macro. A single RC ramp
+timed at the pins was dropped at the review (design review S1, S2): about
+100 ns cannot be timed to 1% by the controller's clock or through pad
+delays, and comparator offset and delay, rppd's temperature coefficients
+and fixed parasitics on the replica add to about 7%. The measuring block
+is therefore a replica RC run as a relaxation oscillator between two
+ratiometric thresholds, whose periods the controller counts against its
+clock. Until it is in the channel, with the controller's SEL register and
+counter, the benches take R times C from the corner's sheet values, and
+production would take it from the wafer's process control monitor. The row
+``select_measurement`` in ``signoff/pending`` holds it open.
 
 2 Discriminator and trim DAC
 ============================
@@ -898,8 +1035,8 @@ latch nets near 3 fF and the stage outputs near 10 fF, and a discriminator
 whose delay at small overdrive comes much closer to its delay at large
 overdrive, with current freed elsewhere.
 
-2.19 Kept sizing drawn, not adopted
------------------------------------
+2.19 Kept sizing drawn
+----------------------
 
 The kept sizing of note 2.18 was drawn on a branch of ``layout/disc.py``.
 Rows C and D run stage by stage with each tail under its pair, nets that do
@@ -919,12 +1056,55 @@ point under all three option sets. The new sizes on the old wiring failed
 the same way, one of two reorderings of the extracted netlist converged, and
 the disc bench of the schematic with these sizes had failed there as well,
 so the fault lies in how that sweep finds its operating point with the
-shorter latch. A sweep that starts from a saved operating point, as the
-searches do (note 4.2), is the fix to try first. Until it is in, the drawn
-sizing would void ``offset_trim`` and the held rows at ss_cold, so it was
-not adopted. This is the first recorded design change for the walk row in
-this round (dev runs of ``signoff sim`` and ``signoff run signoff/disc.toml``
-on that branch).
+shorter latch. The trip deck now starts from the run's saved operating
+point (note 4.3), with which ``trim`` gave figures at the five corners and
+on two samples, and the drawn sizing was adopted. This is the first recorded
+design change for the walk row in this round (dev runs of ``signoff sim``
+and ``signoff run signoff/disc.toml`` on that branch).
+
+2.20 Shorter integration, not adopted
+-------------------------------------
+
+With the select bits of note 1.16 in, ENC at ff_hot had some electrons to
+spare, and note 1.8 trades about 4.8 ps of walk for each electron. On the
+try "C1 half as far" of note 1.16 (redrawn discriminator), C3 at 0.85 times
+its size, with its segments alike, gave 7.82 ns at ss_hot and 7.17 ns at tt
+against 7.98 and 7.34 ns, with ENC at ff_hot 1462 e against 1421 e and
+linearity at ff_hot 5.00% against 5.13%. On the kept design (1442 e) the
+same step would put ENC at ff_hot near 1483 e and, two codes off the rule,
+near the 1500 e limit, for 0.16 ns of a walk that still misses by about
+0.9 ns. The change was not adopted. At 0.7 times (earlier discriminator)
+walk fell 0.40 ns and ENC rose 87 e. It is the third recorded design change
+for the walk row (``signoff sim`` of single benches).
+
+2.21 Walk floor
+---------------
+
+The walk at ss_hot is the chain's share plus the discriminator's delay at
+small overdrive and its wiring. The chain alone (ideal comparator at SO)
+took 5.87 ns at ss_hot before the select bits, and the bits scaled by hand
+took 0.49 ns off it, so it sits near 5.4 ns, and the switches' load on SUM
+puts back about 0.2 ns. The redrawn discriminator with its wiring adds
+about 2.4 ns at ss_hot (8.25 ns against the chain's 5.87 ns). The sum,
+7.9 ns, is what this arrangement and power give.
+
+Reaching 7 ns at ss_hot needs about 1 ns more, from one of the following.
+
+* Shorter shaping: at 4.8 ps an electron, 1 ns costs about 200 e of ENC, and
+  linearity at ff_hot is already within 0.15% of its limit, so the
+  integration cannot shorten without more room at SO (a larger supply or a
+  shaper output that swings closer to VSS).
+* A faster discriminator: note 2.18 puts 0.6 ns at about 150 uA more in the
+  gain stages ahead of the latch, and the power row leaves about 40 uA. The
+  rest would come from the preamplifier, whose 1.1 mA sets ENC (about 4%
+  more ENC for 150 uA less).
+* A discriminator whose delay at 3 fC of overdrive comes close to its delay
+  at 500 fC, for example a preamplifying stage with its own offset storage
+  ahead of the latch, which is a new arrangement with its own review.
+
+Within this arrangement, the power row and the linearity row, the walk
+therefore stays over its limit, and the row stays pending with this floor.
+
 
 3 One-shot and controller
 =========================
@@ -1221,6 +1401,19 @@ same figures. The clean-clone CI run of the next revision, which also holds
 the first noise change of note 1.15, measured 108.4 core-minutes of ``signoff
 run`` over the three configurations with two other simulations beside it,
 and 102.4 core-minutes alone.
+
+4.7 Loop-gain deck at ss_cold with the resized discriminator
+------------------------------------------------------------
+
+With the resized discriminator of note 2.19 the ``stability`` deck at
+ss_cold lost every AC operating point: the spice3 gmin stepping ran for
+about 10 minutes and failed, and both rows got no value. Dynamic gmin
+stepping reached the same points in 21 s and gave 105.5 and 114.9 degrees.
+The deck now tries dynamic stepping first and the other option sets after
+it, and refuses a run whose log shows a failed or transient operating
+point. The deck pastes ``channel.inc`` into its run folder, so that file's
+relative include of the select pins is made absolute there, rather than
+left to ngspice's search path.
 
 5 Crossings outside CI
 ======================

@@ -626,7 +626,102 @@ with a small numpy model of an ideal chain.
      - ``trim`` over the samples (``offset_held_mc``) and ``make
        dispersion``.
 
-8 State of the covering runs
+8 Review of the select bits
+===========================
+
+The select bits' design was reviewed before it was built, by one reviewer
+who had no part in it and got the specification, the plan and a short
+proposal (three bits, C1 to C3 switched alike, a single RC ramp timed at
+the pins), and worked with small ngspice decks of the kit's models and an
+idealised chain. The built design (design note 1.16) answers the findings
+as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A 100 ns interval cannot be timed to 1% by the controller's clock,
+       and a tester timer at the pins picks up pad delays.
+     - risks ``enc``, ``walk`` through the band
+     - A replica RC run as an oscillator whose periods are counted against
+       the clock. Not in the channel yet (note 1.17).
+     - None yet in CI; the timer's own bench outside CI.
+   * - S2
+     - Quantisation, rppd's temperature coefficient, comparator offset and
+       delay and fixed parasitics on the replica add to about 7%, over the
+       band of +-5%.
+     - risks ``enc``, ``walk``
+     - Four bits (+-1.65% quantisation) and a timer that times between two
+       ratiometric thresholds. The timer's error budget is in note 1.17.
+     - ``make band`` and the timer's bench, outside CI.
+   * - S3
+     - With three bits the kit's corners land on bin centres, so sign-off
+       shows no residual.
+     - risks the plan's band ends
+     - Four bits with code 6 at tt; the corners sit 1.0% over typical, and
+       ``make band`` runs the code one and two steps off the rule.
+     - ``make band``: ENC at ff_hot and walk at ss_hot off the rule.
+   * - S4
+     - The transmission gates sit in their dead zone at ss_cold, so the
+       proposed sizes miss 0.1 ns.
+     - risks ``walk``, ``tail``
+     - The gates are sized from a 4u/8u gate measured at 4.3 kohm at SUM's
+       0.485 V (ss, -10 C, 1.08 V). At ss corners the code is 0 and every
+       switch is off. Threshold mismatch was not added.
+     - ``walk`` and ``tail`` at every corner; crossings outside CI.
+   * - S5
+     - The switches load SUM by several times the estimate, which raises
+       the noise gain and cuts the shaper's loop gain.
+     - risks ``enc``, ``stability``
+     - C1 moves a quarter as far as C2 and C3, so its gates are small. The
+       load costs 0.2 to 0.3 ns of walk and lowers ENC by about 25 e.
+     - ``enc``, ``walk`` and ``stability`` at every corner (codes 0, 6 and
+       15).
+   * - S6
+     - The on gates couple VDD into SUM.
+     - risks ``offset_trim``, second pulse
+     - The gate drivers run from a 1 us rppd and cmim filter of VDD. No
+       supply-step run was made.
+     - None yet.
+   * - S7
+     - Leakage of the on switches into SUM moves with code and temperature
+       and shifts the held offset.
+     - risks ``offset_held``
+     - Small switches; the held rows are judged with the corner's code.
+     - ``trim`` (``offset_held``, ``offset_held_mc``).
+   * - S8
+     - An off segment's inner node floats, leaves the rails on a large hit
+       and opens its switch.
+     - risks ``function``, time over threshold
+     - A 0.3 um clamp shorts each off segment to its driven plate.
+     - ``chain`` at every corner (500 fC with every segment off at ss).
+   * - S9
+     - RfCf still moves with the passives, so holding R1C1 moves the tail.
+     - risks ``tail``
+     - C1 moves a quarter as far as C2 and C3, so the zero follows RfCf
+       part of the way (design note 1.16).
+     - ``tail`` and ``linearity`` at every corner.
+   * - S10
+     - The benches set the ideal code, without the measurement's error.
+     - risks the plan's rule
+     - The rule takes the corner's sheet values; the timer's error is
+       budgeted on its own bench. The benches do not run the timer.
+     - ``make band`` for the code one and two steps off.
+   * - S11
+     - SEL pins, a SEL register and a counter for the timer are missing.
+     - risks ``function``, the logic rows
+     - SEL3..SEL0 are pins of the macro, static from the chip's
+       configuration. The controller's SEL register and counter are not
+       built.
+     - None yet.
+
+9 State of the covering runs
 ============================
 
 The table gives what ``.ci/run`` on a clean clone of this revision showed

@@ -9,7 +9,7 @@ The figure that matters most is threshold uniformity after trim.
 ```
  detector (bench)              Bhidra, VDD 1.2 V
  i(t) = k/(t+t0) ─┬─ 470p ─ IN ─[preamp]─ PO ─[shaper]─ SO ─┬─[disc]─ DOUT ─[oneshot]─ OUT ── 2 pF (bench)
-           10p ┴  ┴ 10M                                      │   ▲ ▲
+           10p ┴  ┴ 10M                    SEL[3:0] ──┘      │   ▲ ▲
                                 THR (pin) ───────────────────┘   │ └── TA/TB ──[trimdac]── TRIM[5:0], SEARCH
  IBIAS (bench) ─[bias]─ VBL (pin) and bias lines            HYST (pin)                        ▲
                               trim_sar (SystemVerilog) ◄── DOUT, CLK ──► TRIM[5:0], HYST_EN, BUSY
@@ -68,7 +68,7 @@ and `signoff/trimdac.toml`, SIGNOFF PASS). The table gives their size and the ca
 
 | Block | Area | Wiring |
 |---|---|---|
-| disc | 6,949 um2 | 249 fF |
+| disc | 5,476 um2 | 177 fF |
 | trimdac | 28,057 um2 | 1,259 fF |
 
 The DAC's configuration plants one layout fault (`tests/faults/unit_via_missing.patch`, a unit's missing Via1),
@@ -81,7 +81,8 @@ of the channel at the typical corner side by side on the machine's cores, printi
 time. `make test` runs what CI runs: the build, `signoff run` on every configuration in `signoff/` with each
 one's processor time, the list of open items in `signoff/pending`, and the project's own tests (`pytest`).
 `make crossings` runs each block's shortest bench at the crossings of passives against transistors in
-`benches/outside.toml`, outside CI. After `make signoff`, `make dispersion` runs the model over 20,000 channels
+`benches/outside.toml`, outside CI, and `make band` runs ENC and walk with the shaping select code one and two
+steps off its rule. After `make signoff`, `make dispersion` runs the model over 20,000 channels
 with the spreads of that run's mismatch samples, and `make curves` runs the time over threshold with the
 detector's current uncut and draws the datasheet's curves into `doc/`.
 
