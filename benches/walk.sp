@@ -15,8 +15,9 @@ Xhit     tube  0     hit q={charge} td=50n
 .save v(dout) v(half) v(out) v(vbl) v(xch.so)
 * Stepping starts at once, because the direct iterations fail on the whole
 * channel (design note 4.5). Other option sets lost the delay runs'
-* operating point at ss_cold (design note 4.4).
-.options method=gear reltol=1e-4 rshunt=1e12 itl1=500 noopiter gminsteps=1
+* operating point at ss_cold, and the trip sweep's first point there needs
+* the longer DC iteration limit (design note 4.4).
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500 itl2=500 noopiter gminsteps=1
 .control
 
 * trip point at idle, approached from the quiet side

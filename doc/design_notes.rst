@@ -1328,6 +1328,12 @@ ss_cold with a timestep too small at 184 ns, just after the 5 fC pulse.
 With its step limit cut from 20 ns to 5 ns, or with trapezoidal
 integration, the run completed with three pulses; the step limit was cut.
 
+With the select bits of note 1.16 the trip sweep's first point at ss_cold
+lost its operating point again (the gmin and source stepping and the
+transient fallback failed, so ``walk`` had no value there). A DC iteration
+limit of 500 (itl2) reached it with no fallback, and the deck gave 7.48 ns
+(dev run of the sign-off run's deck with that option).
+
 4.5 Processor time of the trim decks
 ------------------------------------
 
