@@ -90,7 +90,8 @@ is DOUT's time over threshold plus that re-arm time.
 DOUT's time over a 2 fC threshold follows the ion tail. With the detector's
 current never cut, the ``tot`` run of ``benches/outside.toml`` (extracted
 discriminator and DAC, schematic elsewhere, tt, outside CI) gave the times in
-the following table.
+the following table. The run is of the revision before the discriminator's
+resize and the select bits, and was not repeated for this one.
 
 .. list-table::
    :header-rows: 1
@@ -200,39 +201,39 @@ so. Rows marked open stand in ``signoff/pending``.
      - Bench, status
    * - ENC at 10 pF
      - 1500 e max
-     - 1111 e (ss_cold)
-     - 1297 e
-     - 1595 e (ff_hot)
-     - ``enc``, open
+     - 1164 e (ss_cold)
+     - 1273 e
+     - 1442 e (ff_hot)
+     - ``enc``, met
    * - ENC at 10 pF, stretch
      - 1000 e max
-     - 1111 e (ss_cold)
-     - 1297 e
-     - 1595 e (ff_hot)
+     - 1164 e (ss_cold)
+     - 1273 e
+     - 1442 e (ff_hot)
      - ``enc``, not met
    * - Walk, 5 to 500 fC at 2 fC
      - 7 ns max
-     - 6.77 ns (ff_cold)
-     - 7.89 ns
-     - 9.28 ns (ss_hot)
+     - 6.80 ns (ff_cold)
+     - 7.28 ns
+     - 7.93 ns (ss_hot)
      - ``walk``, open
    * - Walk, stretch
      - 4 ns max
-     - 6.77 ns (ff_cold)
-     - 7.89 ns
-     - 9.28 ns (ss_hot)
+     - 6.80 ns (ff_cold)
+     - 7.28 ns
+     - 7.93 ns (ss_hot)
      - ``walk``, not met
    * - Tail 100 ns after 100 fC
      - 10% max
-     - 7.46% (tt)
-     - 7.46%
-     - 8.65% (ff_hot)
+     - 7.29% (ss_cold)
+     - 7.45%
+     - 8.93% (ff_hot)
      - ``tail``, met
    * - Linearity, 100 fC against 10 fC
      - 5% max
-     - 0.38% (ff_cold)
-     - 1.26%
-     - 4.46% (ss_hot)
+     - 0.61% (ff_cold)
+     - 1.31%
+     - 4.85% (ff_hot)
      - ``linearity``, met
    * - One-shot width into 2 pF
      - 50 to 90 ns
@@ -248,33 +249,33 @@ so. Rows marked open stand in ``signoff/pending``.
      - ``power``, met
    * - Offset after trim, hysteresis off
      - 0.5 fC max
-     - 0.02 fC (ff_hot)
-     - 0.07 fC
-     - 0.11 fC (ff_cold)
+     - 0.02 fC (tt)
+     - 0.02 fC
+     - 0.14 fC (ss_hot)
      - ``trim``, met
    * - Same, 30 mismatch samples
      - 0.5 fC max
      - 0.02 fC
      -
-     - 0.33 fC (sample 28)
+     - 0.28 fC (sample 5)
      - ``trim``, met
    * - Offset before trim, 30 samples
      - reported
-     - -3.02 fC
-     - 1.71 fC sigma
-     - 2.74 fC
+     - -4.09 fC
+     - 2.06 fC sigma
+     - 3.03 fC
      - ``trim``
    * - Hysteresis midpoint after trim, 30 samples
      - reported
-     - -1.03 fC (3 sigma)
+     - -1.05 fC (3 sigma)
      -
-     - 0.63 fC (3 sigma)
+     - 0.46 fC (3 sigma)
      - ``trim``
    * - Model's ENC against the transistors'
      - 15% max
-     - 0.01% (tt)
-     - 0.01%
-     - 1.10% (ff_cold)
+     - 0.02% (tt)
+     - 0.02%
+     - 0.66% (ff_cold)
      - ``model``, met
    * - Whole channel, three pulses for 1, 5, 100, 500 fC
      - 3 pulses
@@ -284,20 +285,20 @@ so. Rows marked open stand in ``signoff/pending``.
      - ``chain``, met
    * - Phase margin, preamplifier loop
      - 45 deg min
-     - 105.5 deg (ff_cold)
-     - 106.1 deg
-     - 110.1 deg (ff_hot)
+     - 104.2 deg (ff_cold)
+     - 105.5 deg
+     - 109.0 deg (ff_hot)
      - ``stability``, met
    * - Phase margin, pole-zero loop
      - 45 deg min
-     - 102.4 deg (ff_cold)
-     - 103.8 deg
-     - 110.8 deg (ff_hot)
+     - 114.9 deg (ss_cold)
+     - 131.9 deg
+     - 131.9 deg (tt)
      - ``stability``, met
    * - Start-up settling after the supply ramp
      - 20 us max
      - 4.2 us (ff_cold)
-     - 4.8 us
+     - 4.9 us
      - 9.2 us (ss_cold)
      - ``startup``, met
    * - Trim controller's bench, failures
@@ -345,15 +346,15 @@ The project adds three rows of its own, in the following table.
      - Bench, status
    * - Offset of a code searched at 27 C and 1.20 V, held at the corner
      - 0.5 fC max
-     - 0.02 fC (ff_hot)
-     - 0.07 fC
-     - 0.20 fC (ss_hot)
+     - 0.02 fC (tt)
+     - 0.02 fC
+     - 0.14 fC (ss_hot)
      - ``trim``, met
    * - Same, 30 samples held at 1.08 V and 70 C and at 1.32 V and -10 C
      - 0.5 fC max
-     - 0.02 fC
+     - 0.06 fC
      -
-     - 0.48 fC (sample 6)
+     - 0.48 fC (sample 19)
      - ``trim``, met
    * - OUT pulses for a recorded release that fires DOUT again
      - 1 pulse
@@ -374,55 +375,58 @@ Other figures of the same runs are given in the next table.
      - Max
      - Bench
    * - Charge gain at SO
-     - 2.07 mV/fC (ff_hot)
-     - 2.30 mV/fC
-     - 2.35 mV/fC (ss_cold)
+     - 1.94 mV/fC (ff_hot)
+     - 2.29 mV/fC
+     - 2.48 mV/fC (ss_cold)
      - ``enc``
    * - Noise at SO against VBL
-     - 419 uV (ss_cold)
-     - 479 uV
-     - 529 uV (ff_hot)
+     - 414 uV (ff_cold)
+     - 468 uV
+     - 515 uV (ss_hot)
      - ``enc``
    * - Trim step
-     - 0.215 fC (ff_cold)
-     - 0.227 fC
-     - 0.245 fC (ss_hot)
+     - 0.221 fC (ss_cold)
+     - 0.228 fC
+     - 0.249 fC (ff_hot)
      - ``trim``
    * - Trim range, 63 steps
-     - 13.5 fC (ff_cold)
-     - 14.3 fC
-     - 15.4 fC (ss_hot)
+     - 13.9 fC (ss_cold)
+     - 14.4 fC
+     - 15.7 fC (ff_hot)
      - ``trim``
    * - Hysteresis window after trim
-     - 1.02 fC (ss_cold)
-     - 1.30 fC
-     - 1.48 fC (ss_hot)
+     - 0.81 fC (ss_cold)
+     - 1.22 fC
+     - 1.65 fC (ff_hot)
      - ``trim``
    * - Same, 30 samples
-     - 1.05 fC
+     - 0.79 fC
      -
-     - 1.57 fC
+     - 1.66 fC
      - ``trim``
    * - Codes found, 30 samples
-     - 19
+     - 14
      -
-     - 44
+     - 46
      - ``trim``
    * - OUT's delay after a 5 fC hit, 2 fC threshold
-     - 11.5 ns (ff_cold)
-     - 13.6 ns
-     - 16.4 ns (ss_hot)
+     - 10.9 ns (ff_cold)
+     - 12.1 ns
+     - 13.8 ns (ss_hot)
      - ``walk``
    * - Same after 500 fC
-     - 4.7 ns (ff_cold)
-     - 5.7 ns
-     - 7.1 ns (ss_hot)
+     - 4.1 ns (ff_cold)
+     - 4.8 ns
+     - 5.9 ns (ss_hot)
      - ``walk``
 
 The idle supply current divides between the blocks as the following table
 gives, at tt and 1.20 V. The figures come from the ``power`` bench's deck of
-this revision with a 0 V source in each block's supply (dev run, extracted
-discriminator and DAC), and add up to the bench's 1.91 mW.
+the revision before the discriminator's resize and the select bits, with a
+0 V source in each block's supply (dev run, extracted discriminator and
+DAC), and add up to that run's 1.907 mW. It was not rerun for this
+revision, whose ``power`` bench gives 1.911 mW; the select drivers draw
+leakage only.
 
 .. list-table::
    :header-rows: 1
@@ -482,13 +486,13 @@ its figures beside the transistors'.
      - Transistors, tt
      - Model over the corners
    * - ENC at 10 pF
-     - 1297 e
-     - 1297 e (``enc``)
-     - 1115 to 1582 e
+     - 1273 e
+     - 1273 e (``enc``)
+     - 1171 to 1436 e
    * - Charge gain at SO
-     - 2.31 mV/fC
      - 2.30 mV/fC
-     - 2.09 to 2.35 mV/fC
+     - 2.29 mV/fC
+     - 1.95 to 2.45 mV/fC
    * - Series noise at M1's gate, white
      - 1.01 nV/rtHz
      -
@@ -504,31 +508,31 @@ its figures beside the transistors'.
    * - Feedback pole RfCf, closed-loop rise
      - 23.7 ns, 2.1 ns
      -
-     - 19.2 to 29.0 ns, 1.9 to 2.3 ns
+     - 19.1 to 29.1 ns, 1.9 to 2.4 ns
    * - Zero, shaper poles
-     - 45.1 ns; 10.8, 3.8, 0.4 ns
+     - 45.2 ns; 10.6, 4.3, 0.4 ns
      -
-     - zero 36.3 to 55.0 ns
+     - zero 38.9 to 53.3 ns
    * - Walk, 5 to 500 fC
-     - 8.17 ns (5.31 ns of it the chain's)
-     - 7.89 ns (``walk``)
-     - 7.07 to 9.60 ns
+     - 7.55 ns (5.48 ns of it the chain's)
+     - 7.28 ns (``walk``)
+     - 7.05 to 8.32 ns
    * - Tail 100 ns after 100 fC
      - 7.00%
-     - 7.46% (``tail``), 6.95% at 10 fC
-     - 6.94 to 8.04%
+     - 7.45% (``tail``), 7.01% at 10 fC
+     - 6.66 to 8.13%
    * - Trim step
-     - 0.201 fC
-     - 0.227 fC (``trim``)
-     - 0.191 to 0.214 fC
+     - 0.202 fC
+     - 0.228 fC (``trim``)
+     - 0.197 to 0.216 fC
    * - Offset after trim, 99.87% of offsets across the range
      - 0.26 fC
-     - 0.07 fC, one offset (``trim``)
+     - 0.02 fC, one offset (``trim``)
      - 0.24 to 0.29 fC
    * - Spread of one step's vote, 16 samples
-     - 0.064 fC
+     - 0.063 fC
      -
-     - 0.055 to 0.078 fC
+     - 0.058 to 0.071 fC
 
 The model's trim step is 11% below the trim bench's. The model takes it from
 the pair's input step at mid code, and the trim bench from the trip points of
@@ -538,11 +542,13 @@ The chance of a second pulse per 500 fC hit at DOUT's release, with the
 current uncut, comes from Rice's rate of up-crossings of SO's noise (from
 ``.noise`` in the same run) past a fire level one hysteresis window above the
 release level, receding at the tail's slope there (design note 6.6). The
-design's bound is 0.1% of hits for a second OUT pulse. With each corner's
-own window it is at most 2e-5 (ff_cold). With the narrowest window of the 30
-samples, 1.05 fC, it is 0.17% at ff_hot and at most 0.0018% elsewhere, over
-the bound at ff_hot. That row is open (``second_pulse`` in
-``signoff/pending``). For 100 fC it is below 2e-8 at every corner.
+design's bound is 0.1% of hits for a second OUT pulse. With the corner's own
+window it is 2e-8 at tt. With the narrowest window of the 30 samples,
+0.79 fC with the resized discriminator (1.05 fC before it), it is 1.2% at
+ff_hot and 0.043% at tt, over the bound at ff_hot (dev runs of the model
+bench at those two corners after the sign-off run). That row is open
+(``second_pulse`` in ``signoff/pending``). For 100 fC it is below 3e-11 at
+both corners.
 
 4.3 Tail fit
 ------------
@@ -561,11 +567,10 @@ part 4.2 to 5.3% and the chain's own decay -0.8 to -2.8%.
 ---------------------------------
 
 ``make dispersion`` draws 20,000 channels from the spreads of the sign-off
-run's 30 mismatch samples (offset before trim 1.71 fC sigma, trim step
-0.227 fC with 3.2% sigma from the 21 samples whose code lies at least 4 steps
-from mid-scale, hysteresis window 1.05 fC at the least) and searches each one
-with the model's vote noise at tt. The run on these figures gave the results
-in the following table.
+run's 30 mismatch samples (offset before trim 2.06 fC sigma, trim step
+0.228 fC with 3.7% sigma, hysteresis window 0.79 fC at the least with
+0.19 fC sigma) and searches each one with the model's vote noise at tt. The
+run on this revision's figures gave the results in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -574,26 +579,24 @@ in the following table.
    * - Quantity
      - Result
    * - Offset after trim at 27 C
-     - 0.094 fC rms, 99.87% below 0.28 fC, largest 0.33 fC, none over 0.5 fC
+     - 0.093 fC rms, 99.87% below 0.27 fC, largest 0.97 fC, 0.020% over
+       0.5 fC
    * - Worst offset of the code held at the supply and temperature ends
-     - 0.226 fC rms, 99.87% below 0.60 fC, largest 0.81 fC, 0.98% of
+     - 0.220 fC rms, 99.87% below 0.58 fC, largest 1.17 fC, 0.73% of
        channels over 0.5 fC
    * - Codes found
-     - 2 to 61
+     - 0 to 63
    * - Channels whose code saturates
-     - none at tt, ss_hot, ss_cold and ff_hot, 0.005% at ff_cold
+     - 0.050% at tt, ss_hot and ff_cold, 0.085% at ss_cold, 0.010% at
+       ff_hot
 
 The held drift is taken as one Gaussian draw to each end of the ranges, with
-the sigma (0.149 fC) that makes the channels' worst held offsets match the
+the sigma (0.145 fC) that makes the channels' worst held offsets match the
 samples' mean square. The 30 samples all hold within 0.5 fC, but the model
-expects about one channel in 100 to drift past it. The run before this
-revision gave 0.13 fC and one channel in 220 on its own draw of the search
-noise. The samples' residual after trim, which that mean square holds, rose
-from 0.085 to 0.106 fC rms between the two runs, one sample (28) ending a
-code off at 0.33 fC, while the drift of a held code from its own trip at
-27 C stayed the same within the trip sweeps' 0.1 mV step on the 23 samples
-whose code did not change. The figure rests on 30 samples and one draw of
-the vote noise.
+expects about one channel in 140 to drift past it. The spread before trim
+rose from 1.71 to 2.06 fC sigma on the same seed with the resized
+discriminator and the select bits, so codes now saturate at every corner.
+The figures rest on 30 samples and one draw of the vote noise.
 
 4.5 Curves
 ----------

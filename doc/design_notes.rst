@@ -612,7 +612,10 @@ The code off the rule (``make band``, outside CI, kept design) gives ENC at
 ff_hot of 1452 and 1463 e with the codes one and two steps low (R2C2 1.2%
 and 3.4% under typical, against 1.1% over with the rule's code), and walk
 at ss_hot of 8.03 and 8.12 ns with the codes one and two steps high (4.4%
-and 7.7% over, against 1.0%). This is the second recorded design change for both rows.
+and 7.7% over, against 1.0%). In the sign-off run of this revision ENC is
+1164 to 1442 e (1273 e at tt) and meets its row at every corner, and walk is
+6.80 to 7.93 ns (7.28 ns at tt). This is the second recorded design change
+for both rows, and the last for ENC.
 
 1.17 Measurement of R times C, not in the channel
 --------------------------------------------------
@@ -621,13 +624,56 @@ The code must come from R times C measured on the macro. A single RC ramp
 timed at the pins was dropped at the review (design review S1, S2): about
 100 ns cannot be timed to 1% by the controller's clock or through pad
 delays, and comparator offset and delay, rppd's temperature coefficients
-and fixed parasitics on the replica add to about 7%. The measuring block
-is therefore a replica RC run as a relaxation oscillator between two
-ratiometric thresholds, whose periods the controller counts against its
-clock. Until it is in the channel, with the controller's SEL register and
-counter, the benches take R times C from the corner's sheet values, and
-production would take it from the wafer's process control monitor. The row
-``select_measurement`` in ``signoff/pending`` holds it open.
+and fixed parasitics on the replica add to about 7%.
+
+``ip/rctimer.spice`` is a relaxation oscillator of two replica ramps, each
+a 110 kohm rppd at the shaper's width into a 1.23 pF cmim. Ramp A rises
+from VSS and ramp B falls from VDD, in turn, to VDD/2 from an rhigh
+divider. One comparator serves both ramps, so its offset cancels to first
+order, and a latch blanks each phase change for 2 ns. The comparator's delay
+adds to the period, so a 38 kohm rppd feeds the starting ramp during the
+blanking window, which takes the delay and most of the fixed capacitance
+back. The block draws 19.5 uA at tt while EN is high and 46 nA while it is
+low. Its bench (``rctimer`` in ``benches/outside.toml``, outside CI) gave a
+typical period of 192.1 ns, and with each corner's passives measured at
+27 C and 1.20 V the period follows R times C within -0.52 to +0.85% over
+the five corners and four crossings. Ten samples at tt spread 0.22% sigma.
+From 27 C and 1.20 V to a corner's own supply and temperature the period
+moves -0.71 to +2.18% (ss_cold), which production does not see, because
+it measures once at 27 C.
+
+The error budget against the band is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Source
+     - Share of R times C
+   * - Code step
+     - +-1.65%
+   * - Timer over corners and crossings
+     - -0.52 to +0.85%
+   * - Timer mismatch, 3 sigma of 10 samples
+     - +-0.65%
+   * - Replica against R3 C3, 3 sigma of the kit's rppd mismatch
+     - +-1.09%
+   * - Replica against the other products (R1 C1), 3 sigma
+     - +-0.35%
+   * - Counting 7,870 periods at 10 MHz, tester supply and temperature
+     - under 0.15%
+   * - Sum, linear
+     - 4.4%
+   * - Sum, random terms root-sum-square
+     - 3.9%
+
+The sum sits inside the plan's band of +-5%, with R3's small area the
+largest term after the code step. The timer is not in the channel, nor are
+the controller's SEL register and period counter, so the benches take R
+times C from the corner's sheet values, and production would take it from
+the wafer's process control monitor. The timer's deck needs
+``chgtol=1e-16``, at which its time step held at the bias node mid-ramp.
+The row ``select_measurement`` in ``signoff/pending`` holds it open.
 
 2 Discriminator and trim DAC
 ============================
@@ -1303,6 +1349,20 @@ decks). A coarse sweep followed by a fine one that started at the crossing
 failed the same way at code 63, so each trip point is one sweep from the
 quiet side in 0.1 mV steps.
 
+With the resized discriminator of note 2.19 the trip deck without a start
+point lost its hysteresis-on sweeps at ss_cold, and now starts from the
+run's saved point. With the select bits of note 1.16 single sweep points
+then failed at ff_cold (code 0 at 16.0 mV) and on samples 20 and 23. Each
+failing point lay inside DOUT's transition, where DOUT near half the supply
+holds the one-shot's input stage at its threshold too, so Newton, the gmin
+and source stepping and the transient fallback all failed, and a fallback
+on sample 23 left DOUT at 0.07 V where the DC solution has 0.62 V. Whether
+a grid point lands there depends on the sample and corner. Each sweep now
+prints its label, and a sweep that failed or fell back runs again alone in
+a second deck on a grid moved half a step, which still refuses any
+transient operating point. A run with no such point does the same analyses
+as before. In the sign-off run two of the 35 trim runs reran a sweep.
+
 4.4 Walk deck without an operating point at ss_cold
 ---------------------------------------------------
 
@@ -1568,6 +1628,14 @@ spectrum, to which the discriminator does not respond, so it is high. A wider
 window would raise the release level above the baseline at 2 fC (note 2.7).
 The miss is listed in ``signoff/pending`` under the project key
 ``second_pulse``.
+
+With the resized discriminator of note 2.19 the narrowest window of the 30
+samples in the sign-off run is 0.79 fC (sample 5), against 1.05 fC before,
+and the hysteresis window at ss_cold is 0.81 fC. The model bench with that
+window gives 1.2% at ff_hot and 0.043% at tt (dev runs after the sign-off
+run), so the row moved further from its bound. The resize shortened the
+latch (0.13 um), whose cross pair sets the window, and the window's spread
+over the samples grew with it. No change was made for it in this round.
 
 6.7 OpenROAD flow of the controller
 -----------------------------------

@@ -740,61 +740,73 @@ schematics, and of the two drawn blocks alone).
        ``oneshot``: one pulse of 55.4 to 77.9 ns for a 1 us DIN and for a
        DIN with a 30 ns dropout at every corner.
    * - R3, K4, A1
-     - ``enc``: 1111 to 1595 e, missed at ff_hot, and 1597 e at the crossing
-       of ss transistors and low passives at 70 C; listed. ``model_enc``:
-       the model within 0.01 to 1.10% of the transistors at every corner;
-       met. The planted top-source wiring fault takes it to 16.4 to 18.1%
-       (dev runs of the model bench on a patched copy).
+     - ``enc``: 1164 to 1442 e (ff_hot), met at every corner. ``model_enc``:
+       the model within 0.02 to 0.66% of the transistors at every corner;
+       met. The planted faults on Rf and on the top source's wiring are
+       caught (``faults``).
    * - R4, K3
-     - ``walk``: 6.77 to 9.28 ns, met at ff_cold only; listed.
+     - ``walk``: 6.80 to 7.93 ns (7.28 ns at tt), met at ff_cold only; listed.
    * - R5, R9
-     - ``linearity``: 0.38 to 4.46%, met at every corner.
+     - ``linearity``: 0.61 to 4.85% (ff_hot), met at every corner.
    * - R6 to R8, K2, A4, B1-1 to B1-3
-     - ``trim``: residual at most 0.11 fC at the corners and 0.33 fC over
-       the 30 samples, every one of which reached its operating point. Range
-       13.5 to 15.4 fC and LSB 0.21 to 0.24 fC at the corners; spread before
-       trim 1.71 fC sigma. The logic bench's rounding case passes.
-       ``make dispersion`` over 20,000 channels: no code saturates at four
-       corners and 0.005% at ff_cold; 99.87% of channels within 0.28 fC after
-       trim (datasheet section 4.4).
+     - ``trim``: residual at most 0.14 fC at the corners and 0.28 fC over
+       the 30 samples, every one of which gave its figures. Spread before
+       trim 2.06 fC sigma. The logic bench's rounding case passes.
    * - K5, K6
-     - ``trim`` (``offset_held_fc``): at most 0.20 fC at the corners (ss_hot)
-       and 0.48 fC on the worst of 30 samples (sample 6); met. Offset before
-       trim 0.04 to 0.24 fC at the corners. ``make dispersion`` expects 0.98%
-       of channels past 0.5 fC held.
+     - ``trim`` (``offset_held_fc``): at most 0.14 fC at the corners (ss_hot)
+       and 0.48 fC on the worst of 30 samples (sample 19); met.
    * - R10, B1-4
      - ``startup``: 4.2 to 9.2 us with DOUT low. The logic's reset bench
        passes.
    * - R11, K1, A5
-     - 102.4 core-minutes of ``signoff run`` over the three configurations
-       in ``.ci/run`` on a clean clone, 13.9 minutes on eight cores for the
-       channel, inside the 150 core-minutes allowed (design note 4.6).
+     - 147.1 core-minutes of ``signoff run`` over the three configurations
+       in ``.ci/run`` on a clean clone with nothing beside it, 22.8 minutes on
+       eight cores for the channel, inside the 150 core-minutes allowed with
+       2.9 to spare. A run of the same circuit with two other simulations
+       beside it measured 161.1 core-minutes.
    * - R12
      - ``power``: 1.91 mW at tt.
    * - A2, B3-1
      - ``retrigger``: one OUT pulse at ss_cold for the recorded release that
-       fires DOUT again. The model's chance of a second OUT pulse per 500 fC
-       hit with the current uncut is at most 2e-5 with each corner's own
-       window, and 0.17% at ff_hot with the narrowest window of the samples
-       (1.05 fC), over the design's 0.1%; listed as ``second_pulse``.
+       fires DOUT again. The second-pulse estimate is listed as
+       ``second_pulse`` (design note 6.6).
    * - A3
-     - ``tot`` outside CI: 0.06 to 7.58 us over 5 to 500 fC at tt, in the
-       datasheet.
+     - ``tot`` outside CI: not rerun for this revision.
    * - N1
-     - ``walk`` on the extracted core: 7.89 ns at tt and 9.28 ns at ss_hot;
-       listed. The budget split and the sizing tries are in design note 2.18.
+     - ``walk`` on the extracted core with the redrawn discriminator (design
+       note 2.19): 7.28 ns at tt and 7.93 ns at ss_hot; listed, with the floor of note 2.21.
    * - N2, C4
-     - ``enc`` at every corner; the per-source table of design note 1.14 at
-       tt and ff_hot, before and after the first noise change.
-       ``linearity`` at most 4.46% (ss_hot).
-   * - N3, C1, B2-1 to B2-4
-     - None: the select bits are not built.
-   * - C2
+     - ``enc`` at every corner, met; ``linearity`` at most 4.85% (ff_hot).
+   * - N3, C1, B2-1, S4
+     - ``walk``, ``tail`` and ``enc`` at every corner with the select bits
+       (codes 0, 6 and 15): met but for walk. The switches were sized from
+       a 4u/8u gate measured at SUM's ss_cold level.
+   * - B2-2, C2
      - ``trim`` at every corner and over the 30 samples, with R3 and its twin
-       fixed: met.
+       fixed and no switch in the trim current's path: met.
+   * - B2-3, B2-4, S1, S2, S10, S11
+     - None in CI: the measuring block (``ip/rctimer.spice``) has its own
+       bench in ``benches/outside.toml`` and is not in the channel; listed
+       as ``select_measurement``.
    * - C3
-     - ``walk`` (listed) and ``power`` (1.91 mW at tt, met), with C1 at
-       0.50 pF.
+     - ``walk`` (listed) and ``power`` (1.91 mW at tt, met). C1 is 0.48 to
+       0.53 pF over the codes at typical cmim.
    * - C5
-     - ``offset_held_mc`` met (0.48 fC, sample 6); the dispersion states its
+     - ``offset_held_mc`` met (0.48 fC, sample 19); the dispersion states its
        rate at the fitted sigma only, not yet at the 90% upper bound.
+   * - S3
+     - ``make band`` outside CI: ENC at ff_hot 1452 and 1463 e with the code
+       one and two steps low, walk at ss_hot 8.03 and 8.12 ns one and two
+       steps high.
+   * - S5
+     - ``stability`` at every corner: at least 104.2 and 114.9 degrees.
+   * - S6
+     - None: no supply-step run was made.
+   * - S7
+     - ``trim`` held rows at every corner (code 15 at ff_hot and ff_cold):
+       met.
+   * - S8
+     - ``chain``: three pulses at every corner, with every segment off at
+       ss_hot and ss_cold.
+   * - S9
+     - ``tail``: 7.29 to 8.93% (ff_hot), met at every corner.

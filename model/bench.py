@@ -37,7 +37,7 @@ LONG_SPAN = 20e-6
 
 # Smallest hysteresis window of the 30 mismatch samples at tt in make signoff,
 # and the shortest re-arm of the one-shot over the corners (design note 3.11)
-NARROW_WINDOW_FC = 1.05
+NARROW_WINDOW_FC = 0.79
 SHORTEST_REARM = 0.78e-6
 # The design's own bound on a second OUT pulse per hit
 SECOND_PULSE_LIMIT = 1e-3

@@ -25,37 +25,38 @@ ss_hot, ss_cold, ff_hot, ff_cold) or of the 30 mismatch samples at tt. Rows not 
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| ENC at 10 pF | at most 1500 e | 1297 e | 1595 e (ff_hot) | missed at ff_hot, pending |
-| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 7.89 ns | 9.28 ns (ss_hot) | missed, pending |
-| Tail 100 ns after 100 fC | at most 10% | 7.46% | 8.65% (ff_hot) | met |
-| Linearity, 100 fC against 10 fC | at most 5% | 1.26% | 4.46% (ss_hot) | met |
+| ENC at 10 pF | at most 1500 e | 1273 e | 1442 e (ff_hot) | met |
+| Walk, 5 to 500 fC at 2 fC | at most 7 ns | 7.28 ns | 7.93 ns (ss_hot) | missed, pending |
+| Tail 100 ns after 100 fC | at most 10% | 7.45% | 8.93% (ff_hot) | met |
+| Linearity, 100 fC against 10 fC | at most 5% | 1.31% | 4.85% (ff_hot) | met |
 | One-shot width into 2 pF | 50 to 90 ns | 69.0 ns | 55.4 ns (ff_hot), 77.9 ns (ss_cold) | met |
 | Supply power | at most 2.0 mW at tt | 1.91 mW | | met |
-| Offset after trim, hysteresis off | at most 0.5 fC | 0.07 fC | 0.11 fC (ff_cold) | met |
-| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.33 fC (sample 28) | met |
-| Offset before trim, 30 samples (reported) | | | 1.71 fC sigma | |
-| Hysteresis midpoint after trim, 30 samples (reported) | | | -1.03 to +0.63 fC (3 sigma) | |
-| Offset of a code held from 27 C, 1.20 V (project row) | at most 0.5 fC | 0.07 fC | 0.20 fC (ss_hot) | met |
-| Same, 30 samples at the supply and temperature ends (project row) | at most 0.5 fC | | 0.48 fC (sample 6) | met |
+| Offset after trim, hysteresis off | at most 0.5 fC | 0.02 fC | 0.14 fC (ss_hot) | met |
+| Offset after trim, 30 mismatch samples | at most 0.5 fC | | 0.28 fC (sample 5) | met |
+| Offset before trim, 30 samples (reported) | | | 2.06 fC sigma | |
+| Hysteresis midpoint after trim, 30 samples (reported) | | | -1.05 to +0.46 fC (3 sigma) | |
+| Offset of a code held from 27 C, 1.20 V (project row) | at most 0.5 fC | 0.02 fC | 0.14 fC (ss_hot) | met |
+| Same, 30 samples at the supply and temperature ends (project row) | at most 0.5 fC | | 0.48 fC (sample 19) | met |
 | Whole channel, exactly three pulses | 3 pulses | 3 | 3 at every corner | met |
 | One pulse for a release that fires DOUT again (project row) | 1 pulse | | 1 (ss_cold) | met |
-| Phase margin, preamplifier loop | at least 45 deg | 106.1 deg | 105.5 deg (ff_cold) | met |
-| Phase margin, pole-zero loop | at least 45 deg | 103.8 deg | 102.4 deg (ff_cold) | met |
-| Start-up settling | at most 20 us | 4.8 us | 9.2 us (ss_cold) | met |
+| Phase margin, preamplifier loop | at least 45 deg | 105.5 deg | 104.2 deg (ff_cold) | met |
+| Phase margin, pole-zero loop | at least 45 deg | 131.9 deg | 114.9 deg (ss_cold) | met |
+| Start-up settling | at most 20 us | 4.9 us | 9.2 us (ss_cold) | met |
 | Trim controller's bench | 0 failures | 0 | | met |
 | Controller outputs unknown after reset | 0 | 0 | | met |
 | Discriminator alone, extracted (disc.toml) | 3 pulses | 3 | 3 at every corner | met |
 | DAC alone, extracted (trimdac.toml) | no wrong step | 0 | 0 at every corner | met |
-| Model's ENC against the transistors' | within 15% | 0.01% | 1.10% (ff_cold) | met |
+| Model's ENC against the transistors' | within 15% | 0.02% | 0.66% (ff_cold) | met |
 | Controller's worst slack, routed, slow and fast corners with 5% derate | at least 0 ns | | 0.35 ns (slow), 0.12 ns (fast) | met |
 | Controller's routing and DRC violations | 0 | 0 | | met |
-| Second OUT pulse per 500 fC hit, model, current uncut (project bound) | at most 0.1% | 6e-6 | 0.17% (ff_hot, narrowest window of the samples) | missed, pending |
+| Second OUT pulse per 500 fC hit, model, current uncut (project bound) | at most 0.1% | 0.043% | 1.2% (ff_hot, narrowest window of the samples) | missed, pending |
 
-Walk is 7.89 ns at tt, 9.28 ns at ss_hot, 8.59 ns at ss_cold, 7.76 ns at ff_hot and 6.77 ns at ff_cold.
-Before trim the samples needed codes 19 to 44 of the DAC's 64, whose step is 0.21 to 0.24 fC at the corners
-and whose range is 13.5 to 15.4 fC. The offset before trim at the five corners, with no mismatch, is 0.04 to
-0.24 fC. The trim search runs at 20 MHz. The second-pulse figures use the narrowest window of the samples
-(1.05 fC).
+Walk is 7.28 ns at tt, 7.93 ns at ss_hot, 7.48 ns at ss_cold, 7.54 ns at ff_hot and 6.80 ns at ff_cold.
+The shaper's select code follows the rule of the datasheet's section 3.3 from each corner's sheet values: 6 at
+tt, 0 at ss_hot and ss_cold, 15 at ff_hot and ff_cold. Before trim the samples needed codes 14 to 46 of the DAC's
+64, whose step is 0.22 to 0.25 fC at the corners and whose range is 13.9 to 15.7 fC. The offset before trim at
+the five corners, with no mismatch, is 0.12 to 0.26 fC. The trim search runs at 20 MHz. The second-pulse
+figures use the narrowest window of the samples (0.79 fC).
 
 ## 2 Drawn blocks
 
@@ -112,29 +113,30 @@ on eight cores, so a wall time is close to one core's time.
 
 | Bench | Run time per corner or sample |
 |---|---|
-| enc, tail | 18 to 32 s |
-| linearity, stability | 25 to 35 s |
-| oneshot | 9 s |
-| startup | 13 to 19 s |
-| power | 30 s (tt only) |
+| enc, tail | 22 to 31 s |
+| linearity | 41 to 49 s |
+| stability | 14 to 25 s |
+| oneshot | 10 to 11 s |
+| startup | 20 to 31 s |
+| power | 49 s (tt only) |
 | retrigger | 3 s (ss_cold only) |
-| model | 45 to 49 s |
-| walk | 95 to 122 s |
-| trim | 66 to 136 s at the corners, 70 to 106 s a mismatch sample |
-| chain | 157 to 168 s |
-| flow | 71 s (once) |
-| disc, trimdac (extracted, with DRC, LVS and extraction) | 40 and 21 s for a configuration's benches |
+| model | 54 to 66 s |
+| walk | 140 to 297 s |
+| trim | 95 to 194 s at the corners, 102 to 180 s a mismatch sample |
+| chain | 230 to 450 s |
+| flow | 83 s (once) |
+| disc, trimdac (extracted, with DRC, LVS and extraction) | 0.6 and 0.4 minutes for a configuration |
 
 The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, was
-97.4 core-minutes for `signoff/bhidra.toml`, 3.2 for `signoff/disc.toml` and 1.9 for `signoff/trimdac.toml`,
-102.4 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap.
-The channel's run took 13.9 minutes on eight cores and `.ci/run` 900 s. `.ci/run` prints these figures and its
-own time at the end. An earlier clean-clone run of the same circuit, with two other simulations beside it,
-measured 108.4 core-minutes. The machine's speed moves these figures by up to a third: the revision before
-this one measured 164.5 and 165.4 core-minutes in two clean-clone CI runs and 117.2 core-minutes for the
-channel in a `make signoff` the next day. The search deck's looser charge tolerance, one deck for every trip
-after the search and shorter transients took the trim bench at tt with two samples from 379 s to 264 s of
-processor time, both run side by side (design note 4.6).
+142.3 core-minutes for `signoff/bhidra.toml`, 2.8 for `signoff/disc.toml` and 2.0 for `signoff/trimdac.toml`,
+147.1 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap,
+with 2.9 core-minutes to spare. The channel's run took 22.8 minutes on eight cores and `.ci/run` 1,429 s, with
+nothing else running. `.ci/run` prints these figures and its own time at the end. The previous revision measured
+102.4 core-minutes. The resized discriminator and the select bits made the transient benches slower (chain 157
+to 168 s before, walk 95 to 122 s, trim about 70 to 136 s), and the trip deck now reruns a sweep that fell back
+on a shifted grid (design note 4.3, two of the 35 runs here). An earlier clean-clone run of this circuit, with two other simulations
+beside it for most of its time, measured 161.1 core-minutes, and the machine's speed has moved the figure by up
+to a third before, so the margin is small: a slower machine can take CI past its cap.
 
 ## 6 Folders
 
