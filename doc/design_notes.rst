@@ -1494,7 +1494,10 @@ their best-case ends) at 1.08 V and 70 C and at 1.32 V and -10 C, and ff
 transistors with high passives at the same two points. The slow and cold
 corner and the fast, hot and low-supply corner are in every sign-off run.
 The table gives the figures of the run after the bias changes of notes 1.12
-and 1.13, and then of the run after the first noise change of note 1.15.
+and 1.13, of the run after the first noise change of note 1.15, and of the
+run with the resized discriminator and the select bits (note 1.16), whose
+codes follow the rule from each crossing's passives (15 with low RC, 0 with
+high RC).
 
 .. list-table::
    :header-rows: 1
@@ -1508,33 +1511,33 @@ and 1.13, and then of the run after the first noise change of note 1.15.
      - Start-up
      - Held offset
    * - ss, low RC, 1.08 V, 70 C
-     - 1644, 1597 e
-     - 8.11, 8.09 ns
-     - 8.35, 8.66%
-     - 62.8, 62.8 ns
-     - 6.8, 4.8 us
-     - 0.07, 0.02 fC
+     - 1644, 1597, 1441 e
+     - 8.11, 8.09, 7.76 ns
+     - 8.35, 8.66, 8.97%
+     - 62.8, 62.8, 62.8 ns
+     - 6.8, 4.8, 4.8 us
+     - 0.07, 0.02, 0.14 fC
    * - ss, low RC, 1.32 V, -10 C
-     - 1408, 1370 e
-     - 5.79, 6.93 ns
-     - 7.26, 7.43%
-     - 70.6, 70.6 ns
-     - 6.4, 4.2 us
-     - 0.20, 0.20 fC
+     - 1408, 1370, 1231 e
+     - 5.79, 6.93, 6.81 ns
+     - 7.26, 7.43, 7.62%
+     - 70.6, 70.6, 70.6 ns
+     - 6.4, 4.2, 4.3 us
+     - 0.20, 0.20, 0.02 fC
    * - ff, high RC, 1.08 V, 70 C
-     - 1300, 1260 e
-     - 8.97, 8.98 ns
-     - 7.59, 7.93%
-     - 66.5, 66.5 ns
-     - 8.3, 5.7 us
-     - 0.26, 0.02 fC
+     - 1300, 1260, 1319 e
+     - 8.97, 8.98, 7.78 ns
+     - 7.59, 7.93, 7.67%
+     - 66.5, 66.5, 66.5 ns
+     - 8.3, 5.7, 5.7 us
+     - 0.26, 0.02, 0.02 fC
    * - ff, high RC, 1.32 V, -10 C
-     - 1109, 1076 e
-     - 7.89, 7.88 ns
-     - 6.36, 6.60%
-     - 74.9, 74.9 ns
-     - 8.1, 5.3 us
-     - 0.19, 0.02 fC
+     - 1109, 1076, 1132 e
+     - 7.89, 7.88, 7.00 ns
+     - 6.36, 6.60, 6.37%
+     - 74.9, 74.9, 74.9 ns
+     - 8.1, 5.3, 5.3 us
+     - 0.19, 0.02, 0.02 fC
 
 No block stopped working in either run. ENC misses at ss with low RC and
 70 C, as at ff_hot, and walk misses at three of the four, worst with high RC
@@ -1545,6 +1548,12 @@ walk with low RC at 1.32 V and -10 C reads 6.93 ns in the second run against
 5.79 ns in the first. The revision just before the noise change gives
 6.95 ns there on the same deck, so the difference arose between the two
 earlier revisions and not with the noise change; it was not traced further.
+
+In the third run (``make crossings`` of this revision) ENC meets its row at
+every crossing, 1441 e at worst with low RC at 70 C, where it was 1597 e.
+Walk misses at three crossings by up to 0.78 ns (7.00 ns with high RC at
+1.32 V and -10 C, on its limit) and meets with low RC at 1.32 V and -10 C.
+Tail, one-shot width, start-up and the held offsets hold at every crossing.
 
 6 Model and flow
 ================

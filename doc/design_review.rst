@@ -740,7 +740,8 @@ schematics, and of the two drawn blocks alone).
        ``oneshot``: one pulse of 55.4 to 77.9 ns for a 1 us DIN and for a
        DIN with a 30 ns dropout at every corner.
    * - R3, K4, A1
-     - ``enc``: 1164 to 1442 e (ff_hot), met at every corner. ``model_enc``:
+     - ``enc``: 1164 to 1442 e (ff_hot), met at every corner, and 1132 to
+       1441 e at the four crossings (``make crossings``). ``model_enc``:
        the model within 0.02 to 0.66% of the transistors at every corner;
        met. The planted faults on Rf and on the top source's wiring are
        caught (``faults``).
