@@ -128,15 +128,17 @@ on eight cores, so a wall time is close to one core's time.
 | disc, trimdac (extracted, with DRC, LVS and extraction) | 0.6 and 0.4 minutes for a configuration |
 
 The processor time of `signoff run`, measured with `/usr/bin/time` over each run's process tree, was
-142.3 core-minutes for `signoff/bhidra.toml`, 2.8 for `signoff/disc.toml` and 2.0 for `signoff/trimdac.toml`,
-147.1 core-minutes in all, inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap,
-with 2.9 core-minutes to spare. The channel's run took 22.8 minutes on eight cores and `.ci/run` 1,429 s, with
-nothing else running. `.ci/run` prints these figures and its own time at the end. The previous revision measured
-102.4 core-minutes. The resized discriminator and the select bits made the transient benches slower (chain 157
-to 168 s before, walk 95 to 122 s, trim about 70 to 136 s), and the trip deck now reruns a sweep that fell back
-on a shifted grid (design note 4.3, two of the 35 runs here). An earlier clean-clone run of this circuit, with two other simulations
-beside it for most of its time, measured 161.1 core-minutes, and the machine's speed has moved the figure by up
-to a third before, so the margin is small: a slower machine can take CI past its cap.
+127.5 core-minutes for `signoff/bhidra.toml`, 2.9 for `signoff/disc.toml` and 2.0 for `signoff/trimdac.toml`,
+132.5 core-minutes in all, in the `.ci/run` of commit 4d17d9d on a clean clone with nothing beside it. That is
+inside the 150 core-minutes that a two-core machine needs for CI's 120-minute cap. The channel's run took 20.8
+minutes on eight cores and `.ci/run` 1,315 s. `.ci/run` prints these figures and its own time at the end. The
+run times in the table above are from the clean-clone run of the same circuit just before it (85ec691), which
+measured 147.1 core-minutes alone, and 161.1 core-minutes in a run with two other simulations beside it for most
+of its time. The previous revision measured 102.4 core-minutes. The resized discriminator and the select bits
+made the transient benches slower (chain 157 to 168 s before, walk 95 to 122 s, trim about 70 to 136 s), and the
+trip deck now reruns a sweep that fell back on a shifted grid (design note 4.3, two of the 35 runs here). The
+machine's speed has moved the figure by up to a third before, so the margin is small: a slower machine can take
+CI past its cap.
 
 ## 6 Folders
 
