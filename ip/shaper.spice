@@ -56,7 +56,8 @@ XC3S3   SO    S3    cap_cmim w=7.25u  l=7.25u
 * ---- segment switches -------------------------------------------------------
 * Gates at SUM's level, about 0.49 V at ss_cold and 1.08 V, where a 4u/8u
 * gate measured 4.3 kohm. Widths hold Ron times the segment under 0.1 ns
-* there. The SUM side is the shared middle diffusion of two fingers.
+* there. In the two-finger gates the segment side is the shared middle
+* diffusion and SUM takes the two outer ones.
 XN1S0   P0    ON0   SUM   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XP1S0   P0    OFF0  SUM   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XN1S1   P1    ON1   SUM   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u  pd=3.68u
