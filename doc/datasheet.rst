@@ -39,6 +39,7 @@ The macro has the pins in the following table.
    * - THR
      - analog in
      - Threshold. Driven at V(VBL) - Vth from a source of about 100 ohm.
+       With HYST high, DOUT fires above Vth (section 3.1).
    * - VBL
      - analog out
      - Baseline reference, a replica of the shaper's output level (about
@@ -86,6 +87,17 @@ after DOUT has been low, and its pulse over, for about 1 us (0.78 us at
 ff_hot to 1.28 us at ss_cold), so noise that releases DOUT on the slow ion
 tail and fires it again gives no second OUT pulse. The dead time after a hit
 is DOUT's time over threshold plus that re-arm time.
+
+With HYST high, DOUT fires above Vth by about half the hysteresis window,
+moved by the window's midpoint (both in section 4.1). The midpoint is the
+mean of the firing and release trip points with HYST high, taken as Vth and
+referred to the input. A trimmed channel fires at Vth over the charge gain
+plus half the window less the midpoint, so a negative midpoint raises the
+firing charge. A threshold in charge is therefore set from the trip point
+found with HYST high, by lowering Vth at idle until DOUT fires and adding
+the charge times the charge gain to that Vth. The walk and OUT delay rows,
+the time over threshold and the walk curve at a 2 fC threshold set Vth
+2 fC beyond the trip point found with HYST high at mid-scale code.
 
 DOUT's time over a 2 fC threshold follows the ion tail. With the detector's
 current never cut, the ``tot`` run of ``benches/outside.toml`` (extracted
@@ -187,7 +199,8 @@ and the trim DAC extracted from their layouts and the other blocks as
 schematics. The limits are the specification's. Minimum and maximum are
 taken over the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, with the
 corner in brackets, or over the 30 mismatch samples at tt where the row says
-so. Rows marked open stand in ``signoff/pending``.
+so. Rows marked open stand in ``signoff/pending``. A threshold of 2 fC is
+set with HYST high as section 3.1 gives.
 
 .. list-table::
    :header-rows: 1
@@ -601,11 +614,14 @@ The figures rest on 30 samples and one draw of the vote noise.
 4.5 Curves
 ----------
 
-The curves below are drawn by ``doc/plots.py`` (``make curves``) from the
-``make signoff`` run of section 4.1 and from the ``tot`` run at tt of
+The curves below are drawn by ``doc/plots.py`` (``make curves``) from a
+``make signoff`` run and from the ``tot`` run at tt of
 ``benches/outside.toml``, with the discriminator and DAC extracted and the
 other blocks as schematics, except the ENC curves, which come from the
-model.
+model. Both runs are of the revision before the discriminator's resize and
+the select bits (commit 25d96ad), and the curves were not redrawn for this
+one, so their figures differ from those of section 4.1 (walk at ss_hot is
+9.28 ns on the walk curve).
 
 .. figure:: so_pulses.png
 
@@ -613,7 +629,8 @@ model.
 
 .. figure:: walk.png
 
-   OUT's delay against charge at a 2 fC threshold, every corner.
+   OUT's delay against charge at a 2 fC threshold set with HYST high,
+   every corner.
 
 .. figure:: enc_cdet.png
 
@@ -652,12 +669,11 @@ loads. The trim controller is routed by the flow of ``flow/`` on 106 um by
 
 The following was not run or not built. ngspice has no periodic noise
 analysis and its devices make no noise in a transient, so the trim and chain
-benches add seeded noise sized from ``.noise``, an estimate. The passive
-select bits that would centre the RC products were worked out and not built,
-so ENC and walk stay open. A resized discriminator was sized and drawn
-(design notes 2.18 and 2.19) and is not adopted. The crossings of passives against
-transistors and the time over threshold run outside CI, at their stated
-points only, and ran on this revision. The
+benches add seeded noise sized from ``.noise``, an estimate. Walk stays open
+in ``signoff/pending``. The crossings of passives against transistors run
+outside CI, at their stated points only, and ran on this revision. The time
+over threshold run, the split of the supply current and the curves are of
+the revision before, and were not repeated for this one. The
 channel's long records use the model: the second-pulse chance is an estimate
 and not a many-trial transistor run at every corner, and the dispersion
 samples the model, not the transistors. The preamplifier, shaper, bias and
