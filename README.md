@@ -138,7 +138,10 @@ of its time. The previous revision measured 102.4 core-minutes. The resized disc
 made the transient benches slower (chain 157 to 168 s before, walk 95 to 122 s, trim about 70 to 136 s), and the
 trip deck now reruns a sweep that fell back on a shifted grid (design note 4.3, two of the 35 runs here). The
 machine's speed has moved the figure by up to a third before, so the margin is small: a slower machine can take
-CI past its cap.
+CI past its cap. The clean-clone `.ci/run` of 1844b1a, which changed the datasheet alone, did so. On its machine
+the enc bench took 43 to 53 s a corner and the chain 437 to 854 s, and `signoff run` measured 254.7 core-minutes
+(245.1, 5.3 and 4.3), with 40.0 minutes for the channel on eight cores and 2,529 s for `.ci/run`. The cost stands
+in `signoff/pending` as `ci_cost`.
 
 ## 6 Folders
 
